@@ -1,0 +1,151 @@
+"""wake bench: common mode and bias 2 us after enable, against the settled operating point."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import ngspice_run  # noqa: E402
+import whole_circuit as wc  # noqa: E402
+
+CHECK_AFTER_S = 2e-6
+SETTLED_RUN_S = 6e-6
+AVERAGE_S = 1e-6
+
+# common modes: the VCM pin and every differential pair of signal nodes
+PAIRS = {
+    "vcm": ("VCM", None),
+    "res1_out": ("y1p", "y1n"),
+    "res1_mid": ("m1p", "m1n"),
+    "res1_in": ("x1p", "x1n"),
+    "res2_out": ("y2p", "y2n"),
+    "res2_mid": ("m2p", "m2n"),
+    "res2_in": ("x2p", "x2n"),
+    "sum": ("sump", "sumn"),
+}
+# bias currents: the drain current of each output device of the bias block
+BIAS_DEVICES = {
+    "ib1": "xbias.xn1",
+    "ib2": "xbias.xn2",
+    "ib3": "xbias.xn3",
+}
+
+
+def probe(node, prefix):
+    return f"v({node})" if node == "VCM" else f"v({prefix}{node})"
+
+
+def current_probe(device, prefix):
+    return f"@n.{prefix}{device}.nsg13_lv_nmos[ids]"
+
+
+def probes(prefix):
+    voltages = []
+    for plus, minus in PAIRS.values():
+        voltages.append(probe(plus, prefix))
+        if minus:
+            voltages.append(probe(minus, prefix))
+    currents = [current_probe(device, prefix) for device in BIAS_DEVICES.values()]
+    return voltages, currents
+
+
+def common_modes(wave, prefix):
+    values = {}
+    for name, (plus, minus) in PAIRS.items():
+        trace = wave[probe(plus, prefix)]
+        if minus:
+            trace = 0.5 * (trace + wave[probe(minus, prefix)])
+        values[name] = trace
+    return values
+
+
+def wake_deck(header, cells, vdd):
+    voltages, currents = probes("xdut.xcore.")
+    body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
+    body += wc.stimulus(vdd, 6.010e6, None) + wc.code_sources(wc.Codes(), vdd) + wc.instance("cells")
+    stop = wc.edge_time(25)
+    names = voltages + currents + ["v(READY)"]
+    control = [
+        "save " + " ".join(names),
+        f"tran 0.2n {stop:.4e} 0 1n uic",
+                "wrdata wake_wave.txt " + " ".join(names),
+    ]
+    return wc.deck("* GLOBAND wake-up from power-down", body, control), names
+
+
+def settled_deck(header, cells, vdd):
+    voltages, currents = probes("xcore.")
+    trims, qtrims = wc.pin_names()
+    body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
+    body += wc.stimulus(vdd, 6.010e6, None, en=False) + wc.code_sources(wc.Codes(), vdd)
+    # the sequencer's outputs held at their final levels, so the core starts enabled and out of reset
+    body += [
+        "* enabled and out of reset from the start",
+        f"vpd_n pd_n 0 pwl(0 0 {wc.RAMP_S} {vdd})",
+        f"vrst_n rst_n 0 pwl(0 0 {wc.RAMP_S} {vdd})",
+        f"vcken cken 0 pwl(0 0 {wc.RAMP_S} {vdd})",
+        f"xcore VDD VSS INP INN REFP REFN VCM CLK IBIAS DOUT pd_n rst_n cken {' '.join(trims + qtrims)} globand_core",
+    ]
+    names = voltages + currents
+    control = [
+        "save " + " ".join(names),
+        f"tran 0.5n {SETTLED_RUN_S:.4e} 0 2n uic",
+                "wrdata settled_wave.txt " + " ".join(names),
+    ]
+    return wc.deck("* GLOBAND enabled and settled", body, control), names
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header, cells = ngspice_run.header_and_cells()
+
+    text, names = settled_deck(header, cells, vdd)
+    settled_run = ngspice_run.run(text, folder, "settled")
+    settled = wc.read_wrdata(folder / "settled_wave.txt", names)
+    text, names = wake_deck(header, cells, vdd)
+    wake_run = ngspice_run.run(text, folder, "wake")
+    wake = wc.read_wrdata(folder / "wake_wave.txt", names)
+
+    end = settled["time"][-1]
+    final_cm = {name: wc.average(settled["time"], trace, end - AVERAGE_S, end)
+                for name, trace in common_modes(settled, "xcore.").items()}
+    at = wc.EN_AT + CHECK_AFTER_S
+    now_cm = {name: float(np.interp(at, wake["time"], trace))
+              for name, trace in common_modes(wake, "xdut.xcore.").items()}
+    cm_errors = {name: abs(now_cm[name] - final_cm[name]) for name in PAIRS}
+
+    bias_errors = {}
+    for name, device in BIAS_DEVICES.items():
+        final = wc.average(settled["time"], settled[current_probe(device, "xcore.")], end - AVERAGE_S, end)
+        now = float(np.interp(at, wake["time"], wake[current_probe(device, "xdut.xcore.")]))
+        if abs(final) < 1e-7:
+            raise ngspice_run.SimulationError(f"{name} carries no current when settled")
+        bias_errors[name] = abs(now - final) / abs(final)
+
+    ready = np.nonzero(wake["v(READY)"] > vdd / 2)[0]
+    if ready.size == 0:
+        raise ngspice_run.SimulationError("READY never rose")
+    ready_clock = wc.clock_of(wake["time"][ready[0]])
+
+    print(f"cm_error_mv = {1e3 * max(cm_errors.values()):.3f}")
+    print(f"bias_error_pct = {100 * max(bias_errors.values()):.3f}")
+    for name, error in cm_errors.items():
+        print(f"{name}_cm_error_mv = {1e3 * error:.3f}")
+    for name, error in bias_errors.items():
+        print(f"{name}_error_pct = {100 * error:.3f}")
+    print(f"vcm_final_v = {final_cm['vcm']:.4f}")
+    print(f"ready_clock = {ready_clock}")
+    print(f"cpu_s = {wake_run.cpu_s + settled_run.cpu_s:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice_run.SimulationError, OSError, ValueError, KeyError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while building GLOBAND, with its cause and the fix that went in.
+
+Tone measurement read 14 dB low
+-------------------------------
+
+The first spectrum script integrated noise over 50 kHz on each side of 6 MHz and gave
+60.8 dB for the ideal prototype, where 75 dB was expected. The specification's band is
+50 kHz wide in all, so the noise band is 25 kHz on each side of the centre. A first
+version also counted the tone's negative-frequency image as noise, which gave 0 dB. The
+script now mixes the bitstream to complex baseband and integrates the residual over
+plus and minus 25 kHz only, and its tests hold the ideal prototype between 71 and 80 dB.
+
+Input path overloaded the loop
+------------------------------
+
+The first behavioural run of the mapped loop put the IF into the first resonator through
+10 kOhm, and the states grew to kilovolts. The first DAC path into that resonator is a
+112 kOhm resistor, so the input was some twenty times stronger than the feedback. The
+input resistor is now calibrated in ``scripts/mapping.py`` so that a -6 dBFS tone leaves
+a tone of 0.5 in the bitstream. It enters at the mid node with the DAC, where it needs
+a smaller resistor than at the virtual ground and so adds less noise.
+
+Sequencer bench saw unknowns that were not there
+------------------------------------------------
+
+Icarus 13 returns 1 from ``$isunknown`` on a concatenation of nets even when every bit
+is known, which gave 231 false unknown outputs. The reset test now reduces the outputs
+with ``^`` and compares the result with ``1'bx``. The same bench first declared EN with
+an initial value of 0, so there was no falling edge at time zero, the asynchronous clear
+never ran and every output stayed X. EN is now driven from X to 0 in the initial block.
+
+Cell netlist wired the clock gate wrongly
+-----------------------------------------
+
+Yosys cannot parse the kit's Verilog models, so its ``write_spice`` took the port order
+from Liberty and left out the supply pins. It wrote ``sg13g2_lgcp_1`` as CLK, GATE, GCLK,
+while the kit's subcircuit is GCLK, CLK, GATE, VDD, VSS. ``scripts/synth_seq.sh`` now
+writes the SPICE netlist from Yosys's JSON in the order of each kit ``.subckt`` line.
+
+Mixed-signal bridges added 2 ns of delay
+----------------------------------------
+
+XSPICE's ``adc_bridge`` and ``d_cosim`` each default to a 1 ns delay, which would have
+moved the sequencer's outputs by 2 ns against the transistor decks. The fragment that
+co-simulates the sequencer sets 1 ps on the bridges and 100 ps on the model.
+
+Comparator favoured flipping its last decision
+----------------------------------------------
+
+The first SR latch hung NOR gates straight on the StrongARM outputs, and their load
+depended on the latch's state. A +1 mV input after a 1 was decided 0, an offset of more
+than 1 mV that followed the previous decision. Identical inverters now sit between the
+StrongARM outputs and a NAND latch, and the ``cmp`` deck tests the sequence -1, +1, +1,
+-1, -1 mV so each decision follows both the other one and itself.
+
+Bias mirrors ran 14% high
+-------------------------
+
+Mirrors with 1 um length ran in weak inversion, and their outputs sit 0.3 V above the
+diode, so each block got 11.4 uA and VCM came out at 0.345 V. Long strong-inversion
+units (NMOS 2u/4u, PMOS 16u/4u) give 10.12 uA and 0.300 V at tt (``bias`` deck).
+
+DAC pulse peak read from switch spikes
+--------------------------------------
+
+At each change of decision, charge from the quad's switch gates makes spikes of about
+0.1 mA for about 0.5 ns. DP and DN cross together, so the net charge is below 0.04 fC,
+but the first ``rfdac`` deck took the spikes as the pulse peak. Its peak windows now skip
+2.5 ns at each edge.
+
+Sequencer flow: core too narrow, buffers removed
+------------------------------------------------
+
+A 55 um core stopped the power grid (PDN-0185) because the TopMetal straps need a wider
+core, so the die is now 95 um with a 60 um core. Timing-driven placement removed the four
+output buffers of the RTL and port buffering put ``buf_1`` cells in their place. The
+buffers are marked ``dont_touch`` before floorplanning. The clock gate must stay free,
+because marking it too broke clock-tree building (ODB-0370). The platform read a clock
+period of 0 from the SDC's Tcl variable, so ``ABC_CLOCK_PERIOD_IN_PS`` is set to 125000.

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Loop gains of each resonator's OTA in place: differential loop and CMFB loop, plus Vds margins.
+
+Both loops are broken with Middlebrook's double injection, so the loading on either side of
+the break stays as in the circuit. The differential loop is broken between the OTA outputs
+and the network, the common-mode loop between the CMFB sense node and its input gate. The
+bench works on a copy of each cell's subcircuits, with the break nodes brought out as ports.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import resbench as rb  # noqa: E402
+
+CELLS = ("res1", "res2")
+
+
+def subcircuits(text):
+    """Name -> (header line, body lines) for every .subckt in the netlist."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            current = fields[1]
+            found[current] = [line, []]
+        elif fields and fields[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(line)
+    return found
+
+
+def instance(body, cell_suffix):
+    """The line that instantiates the subcircuit whose name ends in cell_suffix."""
+    for number, line in enumerate(body):
+        fields = line.split(";")[0].split()
+        if fields and fields[0].upper().startswith("X") and fields[-1].endswith(cell_suffix):
+            return number, fields
+    raise rb.SimulationError(f"no instance of *{cell_suffix}")
+
+
+def broken_cells(text, cell):
+    """Copies of the cell: {cell}_dm with the OTA outputs on ports OAP/OAN, {cell}_cm with the
+    CMFB sense gate on port CMG and the sense node on port CMS."""
+    cells = subcircuits(text)
+    header, body = cells[cell]
+    ota_name = f"{cell}_ota"
+    ota_header, ota_body = cells[ota_name]
+    ota_ports = ota_header.split()[2:]
+    out = []
+
+    # differential break
+    number, fields = instance(body, ota_name)
+    ports = dict(zip(ota_ports, fields[1:-1]))
+    wiring = [("OAP" if port == "OUTP" else "OAN" if port == "OUTN" else ports[port]) for port in ota_ports]
+    dm_body = list(body)
+    dm_body[number] = " ".join([fields[0]] + wiring + [ota_name])
+    out += [f"{header.replace(cell, cell + '_dm', 1)} OAP OAN"] + dm_body + [".ends"]
+
+    # common-mode break inside a copy of the OTA
+    cm_ota = []
+    for line in ota_body:
+        code = line.split(";")[0].split()
+        if code and code[0].upper().startswith("XM") and len(code) > 3 and code[2] == "cms":
+            code[2] = "CMG"
+            line = " ".join(code)
+        cm_ota.append(line)
+    out += [f"{ota_header.replace(ota_name, ota_name + '_cm', 1)} CMS CMG"] + cm_ota + [".ends"]
+    cm_body = list(body)
+    cm_body[number] = " ".join(fields[:-1] + ["CMS", "CMG", ota_name + "_cm"])
+    out += [f"{header.replace(cell, cell + '_cm', 1)} CMS CMG"] + cm_body + [".ends"]
+    return "\n".join(out) + "\n", [line.split()[0] for line in ota_body
+                                   if re.match(r"^XM", line) and not line.startswith("XMOFF")]
+
+
+def loop_deck(header, netlist, extra, cell, kind, code, qcode, supply):
+    lines = [f"{cell} {kind} loop gain", f".include {header}", f".include {netlist}", f".include {extra}"]
+    lines += trim_fixture(cell, code, qcode, supply, kind)
+    if kind == "dm":
+        # the N-side sources are turned round, so both sides inject in antiphase with acmag=1
+        lines += ["VLP OUTP OAP dc 0 ac 1", "VLN OAN OUTN dc 0 ac 1",
+                  "ILP 0 OUTP dc 0 ac 0", "ILN OUTN 0 dc 0 ac 0"]
+        forward, back = "v(outp)-v(outn)", "v(oap)-v(oan)"
+        current = "-i(vlp)-i(vln)"
+        switch = ["alter @vlp[acmag]=0", "alter @vln[acmag]=0", "alter @ilp[acmag]=1", "alter @iln[acmag]=1"]
+        injected = 2
+    else:
+        lines += ["VCI CMG CMS dc 0 ac 1", "ICI 0 CMG dc 0 ac 0"]
+        forward, back = "v(cmg)", "v(cms)"
+        current = "-i(vci)"
+        switch = ["alter @vci[acmag]=0", "alter @ici[acmag]=1"]
+        injected = 1
+    lines += [rb.OPTIONS, ".control", "set num_threads=1",
+              "ac dec 40 1e5 2e10", f"let tv = -({back})/({forward})", "wrdata tv.txt tv"]
+    lines += switch
+    lines += ["ac dec 40 1e5 2e10", f"let ia = {current}", f"let ti = -ia/(ia + {injected})",
+              "wrdata ti.txt ti", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_fixture(cell, code, qcode, supply, kind):
+    lines = rb.fixture(cell, code, qcode, supply, drive=False)
+    dut = lines[-1].split()
+    extra = ["OAP", "OAN"] if kind == "dm" else ["CMS", "CMG"]
+    lines[-1] = " ".join(dut[:-1] + extra + [f"{cell}_{kind}"])
+    return lines
+
+
+def phase_margin(folder):
+    tv = np.loadtxt(folder / "tv.txt")
+    ti = np.loadtxt(folder / "ti.txt")
+    frequency = tv[:, 0]
+    gain_v = tv[:, 1] + 1j * tv[:, 2]
+    gain_i = ti[:, 1] + 1j * ti[:, 2]
+    loop = (gain_v * gain_i - 1) / (gain_v + gain_i + 2)
+    magnitude = np.abs(loop)
+    crossings = np.where((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(crossings) == 0:
+        raise rb.SimulationError(f"no unity-gain crossing in {folder}")
+    k = crossings[-1]
+    share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    angle = np.angle(loop[k]) + share * np.angle(loop[k + 1] / loop[k])
+    crossing_hz = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
+    return 180 - abs(np.degrees(angle)), crossing_hz, magnitude[0]
+
+
+def vds_margin(header, netlist, folder, cell, devices, code, qcode, supply):
+    lines = [f"{cell} operating point", f".include {header}", f".include {netlist}"]
+    lines += rb.fixture(cell, code, qcode, supply, drive=False)
+    lines += [rb.OPTIONS, ".control", "set num_threads=1", "op"]
+    text = Path(netlist).read_text()
+    kinds = {}
+    for line in subcircuits(text)[f"{cell}_ota"][1]:
+        fields = line.split()
+        if fields and fields[0] in devices:
+            kinds[fields[0]] = "sg13_lv_pmos" if "sg13_lv_pmos" in fields else "sg13_lv_nmos"
+    for device in devices:
+        path = f"@n.xdut.xota.{device.lower()}.n{kinds[device]}"
+        lines += [f"print {path}[vds] {path}[vdss]"]
+    lines += ["rusage all", ".endc", ".end"]
+    output = rb.run(folder, f"{cell}_op", "\n".join(lines) + "\n")
+    worst = (np.inf, "")
+    for device in devices:
+        path = f"@n.xdut.xota.{device.lower()}.n{kinds[device]}"
+        vds = re.findall(rf"^{re.escape(path)}\[vds\]\s*=\s*([-+0-9.eE]+)", output, re.M | re.I)
+        vdss = re.findall(rf"^{re.escape(path)}\[vdss\]\s*=\s*([-+0-9.eE]+)", output, re.M | re.I)
+        if not vds or not vdss:
+            raise rb.SimulationError(f"{cell}: no operating point for {device}")
+        margin = abs(float(vds[-1])) - abs(float(vdss[-1]))
+        worst = min(worst, (margin, device))
+    rb.log(f"{cell}: smallest Vds - Vdsat {worst[0]:.3f} V at {worst[1]}")
+    return worst[0], rb.cpu_seconds(output)
+
+
+def read_codes(folder):
+    """Codes from a trim run in the same folder, else the mid codes that the tt design used."""
+    codes = {}
+    path = Path(folder) / "trim_codes.txt"
+    if path.exists():
+        for line in path.read_text().splitlines():
+            name, _, value = line.partition("=")
+            codes[name.strip()] = int(value)
+    return codes
+
+
+def main():
+    header, netlist, folder, vdd = rb.environment()
+    rb.write_spiceinit(folder)
+    codes = read_codes(folder)
+    figures = {}
+    cpu = 0.0
+    for cell in CELLS:
+        code, qcode = codes.get(f"{cell}_code", 256), codes.get(f"{cell}_qcode", 8)
+        extra_text, devices = broken_cells(Path(netlist).read_text(), cell)
+        extra = folder / f"{cell}_broken.spice"
+        extra.write_text(extra_text)
+        for kind in ("dm", "cm"):
+            run_folder = folder / f"{cell}_{kind}"
+            run_folder.mkdir(exist_ok=True)
+            rb.write_spiceinit(run_folder)
+            output = rb.run(run_folder, "loop", loop_deck(header, netlist, extra, cell, kind, code, qcode, vdd))
+            cpu += rb.cpu_seconds(output)
+            margin, crossing, low = phase_margin(run_folder)
+            rb.log(f"{cell} {kind}: unity gain at {crossing / 1e6:.1f} MHz, low-frequency gain {low:.1f}")
+            figures[f"{cell}_{kind}_pm_deg"] = margin
+        margin, seconds = vds_margin(header, netlist, folder, cell, devices, code, qcode, vdd)
+        cpu += seconds
+        figures[f"{cell}_min_vds_margin_v"] = margin
+    rb.log(f"ngspice time {cpu:.1f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except rb.SimulationError as error:
+        rb.log(str(error))
+        sys.exit(1)
