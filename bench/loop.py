@@ -20,9 +20,11 @@ GAIN_CLOCKS = 128
 OUTPUTS = ("xcore.y1p", "xcore.y1n", "xcore.y2p", "xcore.y2n")
 
 
-def trim_codes(header, cells, folder):
+def trim_codes(folder):
+    """Centre and Q codes searched at 1.2 V for this corner's process and temperature."""
     import trim
-    return trim.search(header, cells, folder)
+    found = trim.search(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    return wc.Codes(found["res1_code"], found["res2_code"], found["res1_qcode"], found["res2_qcode"])
 
 
 def build(header, cells, codes, vdd, clocks, folder):
@@ -32,6 +34,7 @@ def build(header, cells, codes, vdd, clocks, folder):
     # still far below the resonators' own 1/Q
     body += [".options reltol=1e-3 method=gear"]
     body += wc.stimulus(vdd, TONE_HZ, LEVEL_DBFS) + wc.code_sources(codes, vdd) + wc.instance("cosim")
+    body += wc.trim_initial_conditions(cells, codes, vdd, "xcore.")
     probes = ["v(DOUT)", "v(READY)", "i(vdd)"] + [f"v({node})" for node in OUTPUTS]
     control = [
         "save " + " ".join(probes),
@@ -67,7 +70,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, cells = ngspice_run.header_and_cells()
 
-    codes = wc.Codes() if args.mid_codes else trim_codes(header, cells, folder / "trim")
+    codes = wc.Codes() if args.mid_codes else trim_codes(folder / "trim")
     text, probes = build(header, cells, codes, vdd, args.clocks, folder)
     run = ngspice_run.run(text, folder, "loop")
     wave = wc.read_wrdata(folder / "loop_wave.txt", probes)
@@ -97,6 +100,8 @@ def main(argv=None):
     print(f"ready_clock = {ready_edge(wave, vdd)}")
     print(f"trim1_code = {codes.trim1}")
     print(f"trim2_code = {codes.trim2}")
+    print(f"qtrim1_code = {codes.qtrim1}")
+    print(f"qtrim2_code = {codes.qtrim2}")
     print(f"cpu_s = {run.cpu_s:.1f}")
     return 0
 

@@ -29,6 +29,7 @@ def build(header, cells, vdd):
         "cw_rst_n rst_n VSS 40f",
         "cw_cken cken VSS 40f",
     ]
+    body += wc.trim_initial_conditions(cells, wc.Codes(), vdd, "xcore.")
     start, stop = SETTLE_S, SETTLE_S + WINDOW_S
     control = [
         "save i(vdd) i(vdd_logic) v(pd_n) v(cken)",

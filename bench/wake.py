@@ -66,6 +66,7 @@ def wake_deck(header, cells, vdd):
     voltages, currents = probes("xdut.xcore.")
     body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
     body += wc.stimulus(vdd, 6.010e6, None) + wc.code_sources(wc.Codes(), vdd) + wc.instance("cells")
+    body += wc.trim_initial_conditions(cells, wc.Codes(), vdd, "xdut.xcore.")
     stop = wc.edge_time(25)
     names = voltages + currents + ["v(READY)"]
     control = [
@@ -89,6 +90,7 @@ def settled_deck(header, cells, vdd):
         f"vcken cken 0 pwl(0 0 {wc.RAMP_S} {vdd})",
         f"xcore VDD VSS INP INN REFP REFN VCM CLK IBIAS DOUT pd_n rst_n cken {' '.join(trims + qtrims)} globand_core",
     ]
+    body += wc.trim_initial_conditions(cells, wc.Codes(), vdd, "xcore.")
     names = voltages + currents
     control = [
         "save " + " ".join(names),
@@ -132,11 +134,11 @@ def main():
     ready_clock = wc.clock_of(wake["time"][ready[0]])
 
     print(f"cm_error_mv = {1e3 * max(cm_errors.values()):.3f}")
-    print(f"bias_error_pct = {100 * max(bias_errors.values()):.3f}")
+    print(f"bias_error_pct = {100 * max(bias_errors.values()):.4f}")
     for name, error in cm_errors.items():
         print(f"{name}_cm_error_mv = {1e3 * error:.3f}")
     for name, error in bias_errors.items():
-        print(f"{name}_error_pct = {100 * error:.3f}")
+        print(f"{name}_error_pct = {100 * error:.4f}")
     print(f"vcm_final_v = {final_cm['vcm']:.4f}")
     print(f"ready_clock = {ready_clock}")
     print(f"cpu_s = {wake_run.cpu_s + settled_run.cpu_s:.1f}")

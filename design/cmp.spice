@@ -34,6 +34,8 @@ XR4 outn clk_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * of its last decision by more than 1 mV.
 XSETB set_b outp VDD VSS sg13g2_inv_1
 XRESETB reset_b outn VDD VSS sg13g2_inv_1
+* PD_N on the third input holds Q low in power-down. With both inputs high at
+* power-up the two NANDs can sit at mid-rail and draw 90 uA at ff_hot.
 XQ Q set_b QB VDD VSS sg13g2_nand2_1
-XQB QB reset_b Q VDD VSS sg13g2_nand2_1
+XQB QB reset_b Q PD_N VDD VSS sg13g2_nand3_1
 .ends cmp

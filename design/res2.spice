@@ -52,14 +52,19 @@ XMOFFAP ap PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u        ; minimum size, it loa
 XMOFFAN an PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * input stage
+* XMAL1 and XMAL2 hand the tail current to the first-stage outputs once the input CM rises
+* well above VCM. Without them the OTA holds a second state with both outputs at VDD and the
+* input pair off, and ngspice settles there at ff_hot.
 XMT cs IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=15           ; 150 uA tail
 XM1 an XP cs cs sg13_lv_pmos w=150u l=0.5u ng=10          ; gm/ID 18, 1.3 mS, gmid.py pmos_tt_l0.5
 XM2 ap XN cs cs sg13_lv_pmos w=150u l=0.5u ng=10
+XMAL1 an VCM cs cs sg13_lv_pmos w=6u l=0.5u              ; 4% of the tail in normal use, 1/25 of XM1
+XMAL2 ap VCM cs cs sg13_lv_pmos w=6u l=0.5u
 XMC1 an vnc ln1 VSS sg13_lv_nmos w=12.6u l=0.5u           ; load cascode, gm/ID 12, gmid.py nmos_tt_l0.5
 XMC2 ap vnc ln2 VSS sg13_lv_nmos w=12.6u l=0.5u
 XMLF1 ln1 nb VSS VSS sg13_lv_nmos w=1.9u l=1u m=4         ; fixed part of the load, 40 uA
 XMLF2 ln2 nb VSS VSS sg13_lv_nmos w=1.9u l=1u m=4
-XMLC1 ln1 ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u m=2         ; CMFB part of the load, 40 uA
+XMLC1 ln1 ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u m=2       ; CMFB part of the load, 40 uA, short L for the ds pole
 XMLC2 ln2 ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u m=2
 
 * output stage
@@ -69,9 +74,9 @@ XM7 OUTN IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=20    ; 400 uA, fingers shar
 XM8 OUTP IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=20
 
 * Miller compensation with nulling resistor
-XRC1 an cc1 VSS res2_r4 w=2e-6 l=5.12e-6                   ; 500 Ohm, zero in the left half plane, below 1/gm1
+XRC1 an cc1 VSS res2_r4 w=2e-6 l=5.12e-6                   ; 800 Ohm, above 1/gm5, left half-plane zero near 1.1 GHz
 XRC2 ap cc2 VSS res2_r4 w=2e-6 l=5.12e-6
-XCC1 cc1 OUTN cap_cmim w=12.6e-6 l=12.6e-6                ; 0.2 pF, open-loop unity gain near 0.85 GHz
+XCC1 cc1 OUTN cap_cmim w=12.6e-6 l=12.6e-6                ; 0.24 pF, loop unity gain near 400 MHz in place
 XCC2 cc2 OUTP cap_cmim w=12.6e-6 l=12.6e-6
 
 * common-mode feedback
@@ -80,9 +85,9 @@ XRS2 OUTN cms VSS res2_r4 w=0.5e-6 l=97e-6
 XCS1 OUTP cms cap_cmim w=5.8e-6 l=5.8e-6                  ; 50 fF, keeps the sense pole out of the CM loop
 XCS2 OUTN cms cap_cmim w=5.8e-6 l=5.8e-6
 XMCT ct IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=4           ; 40 uA tail
-XMCS ds cms ct ct sg13_lv_pmos w=18u l=0.3u ng=2          ; gm/ID 16, gmid.py pmos_tt_l0.3
-XMCR dr VCM ct ct sg13_lv_pmos w=18u l=0.3u ng=2
-XMDS ds ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u               ; 20 uA diode, mirrored 2x into the loads
+XMCS ds cms ct ct sg13_lv_pmos w=18u l=0.3u ng=2          ; gm/ID 16, gmid.py pmos_tt_l0.3, twice XMCR
+XMCR dr VCM ct ct sg13_lv_pmos w=9u l=0.3u                ; outputs settle about 40 mV above VCM, room for XM5 at the troughs
+XMDS ds ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u             ; 20 uA diode, mirrored 2x, short L keeps the ds pole clear of the CM loop
 XMDR dr dr VSS VSS sg13_lv_nmos w=1.9u l=0.5u
 
 .ends res2_ota
@@ -110,10 +115,10 @@ XR12P INP MP VSS res2_r4 w=0.5e-6 l=77.6e-6
 XR12N INN MN VSS res2_r4 w=0.5e-6 l=77.6e-6
 
 * bridged T
-XRT1P OUTP MP VSS res2_r4 w=1e-6 l=9.70e-6   ; Rt 2.77 kOhm, set with the real OTA for code 256
-XRT2P MP XP VSS res2_r4 w=1e-6 l=9.70e-6
-XRT1N OUTN MN VSS res2_r4 w=1e-6 l=9.70e-6
-XRT2N MN XN VSS res2_r4 w=1e-6 l=9.70e-6
+XRT1P OUTP MP VSS res2_r4 w=1e-6 l=9.63e-6   ; Rt 2.75 kOhm, set with the real OTA for code 256
+XRT2P MP XP VSS res2_r4 w=1e-6 l=9.63e-6
+XRT1N OUTN MN VSS res2_r4 w=1e-6 l=9.63e-6
+XRT2N MN XN VSS res2_r4 w=1e-6 l=9.63e-6
 
 * Cb with its phase-lead resistor on the virtual-ground side
 XCBP OUTP ZP cap_cmim w=1.6e-6 l=1.6e-6 m=394          ; 1.61 pF, 75% of Cb at mid code
@@ -122,9 +127,9 @@ XRZP ZP XP VSS res2_r4 w=8e-6 l=2.6e-6                   ; Rz
 XRZN ZN XN VSS res2_r4 w=8e-6 l=2.6e-6
 
 * cross-coupled Rx, tapped near X for the Q trim
-XRXAP OUTN TP VSS res2_r4 w=1e-6 l=37.72e-6   ; Rx 10.05 kOhm with the tap, zero damping at Q code 8
+XRXAP OUTN TP VSS res2_r4 w=1e-6 l=37.28e-6   ; Rx 9.94 kOhm with the tap, zero damping near Q code 8
 XRXBP TP XP VSS res2_r4 w=16e-6 l=4.2e-6                 ; 85 Ohm, 1/128 of Rx
-XRXAN OUTP TN VSS res2_r4 w=1e-6 l=37.72e-6
+XRXAN OUTP TN VSS res2_r4 w=1e-6 l=37.28e-6
 XRXBN TN XN VSS res2_r4 w=16e-6 l=4.2e-6
 
 * Q trim, binary from the tap to VCM

@@ -80,3 +80,40 @@ output buffers of the RTL and port buffering put ``buf_1`` cells in their place.
 buffers are marked ``dont_touch`` before floorplanning. The clock gate must stay free,
 because marking it too broke clock-tree building (ODB-0370). The platform read a clock
 period of 0 from the SDC's Tcl variable, so ``ABC_CLOCK_PERIOD_IN_PS`` is set to 125000.
+
+Resonator Q of 11 with the first OTA
+------------------------------------
+
+The virtual-ground node sees Gt + Gx, about 0.42 mS, so an OTA with an open-loop gain of
+108 damped the resonator to a Q of 11. NMOS load cascodes, a 0.5 um PMOS input pair at a
+gm/ID of 18 and a 5 mS output stage give 51 dB, and Rx was recomputed for the rest.
+
+Nulling resistor above 1/gm1
+----------------------------
+
+A 1 kOhm Miller nulling resistor is larger than 1/gm of the input pair, so the gain
+flattened and crossed unity at 1.6 GHz with no phase margin. It is now 500 Ohm.
+
+Q trim steps broke at a high-impedance tap
+------------------------------------------
+
+The Q trim first switched 384 kOhm rppd branches from a tap at Rx/32. Their body
+capacitance of about 70 fF is comparable to the resistance at 6 MHz, so the binary steps
+broke (the step from code 7 to 8 was 5 LSB) and the centre moved with the Q code. The
+tap now sits 85 Ohm from X (1/128 of Rx) and the branches are 28 to 223 kOhm, which
+gives steps of 0.001 in 1/Q.
+
+CMFB offset of -30 mV
+---------------------
+
+The CMFB mirror ratio left the output common mode 30 mV below VCM. Raising the fixed
+load from 35 to 40 uA brought it to -4 mV. The common-mode loop gain is only about 7.
+
+Operating points that never converge
+------------------------------------
+
+Neither a resonator in its bench nor the whole circuit finds a DC operating point:
+gmin and source stepping fail, and in the whole circuit the RF DAC's quads (every switch
+open in power-down) leave nodes with no DC path. The resonator benches use
+``itl1=400 gminsteps=20``. The whole-circuit decks skip the operating point and ramp
+the supply from zero over 50 ns, which is also how the macro starts.

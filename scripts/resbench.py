@@ -14,8 +14,7 @@ TRIM_BITS = 9
 Q_BITS = 4
 SEARCH_VDD = 1.2
 
-# Newton needs the long first run to reach the nodeset state before gmin stepping takes over.
-OPTIONS = ".option reltol=1e-4 method=gear itl1=2000 gminsteps=20"
+OPTIONS = ".option reltol=1e-4 method=gear itl1=400 gminsteps=20"
 
 
 class SimulationError(RuntimeError):
@@ -92,8 +91,7 @@ def fixture(cell, code, qcode, supply, drive=True):
         f"VRST RST_N 0 {supply}",
         f"VIP INP VCM dc 0 {ac}",
         f"VIN INN VCM dc 0 {acn}",
-        # The OTA has a second solution with both outputs at VDD and its input pair off, which
-        # ngspice can find at ff_hot. Reset holds the outputs at VCM, so the search starts there.
+        # start the operating point where reset leaves the cell, near VCM
         ".nodeset v(OUTP)=0.3 v(OUTN)=0.3 v(XP)=0.3 v(XN)=0.3 v(MP)=0.3 v(MN)=0.3",
         ".nodeset v(xdut.xota.an)=0.4 v(xdut.xota.ap)=0.4 v(xdut.xota.cs)=0.7 v(xdut.xota.ct)=0.7",
         ".nodeset v(xdut.xota.ds)=0.42 v(xdut.xota.dr)=0.42 v(xdut.xota.cms)=0.3",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gains of each resonator's OTA in place: differential loop and CMFB loop, plus Vds margins.
+"""Loop gains of each resonator's OTA in place at its trimmed codes: differential and CMFB loops, Vds margins.
 
 Both loops are broken with Middlebrook's double injection, so the loading on either side of
 the break stays as in the circuit. The differential loop is broken between the OTA outputs
@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import resbench as rb  # noqa: E402
+import trim  # noqa: E402
 
 CELLS = ("res1", "res2")
 
@@ -157,25 +158,15 @@ def vds_margin(header, netlist, folder, cell, devices, code, qcode, supply):
     return worst[0], rb.cpu_seconds(output)
 
 
-def read_codes(folder):
-    """Codes from a trim run in the same folder, else the mid codes that the tt design used."""
-    codes = {}
-    path = Path(folder) / "trim_codes.txt"
-    if path.exists():
-        for line in path.read_text().splitlines():
-            name, _, value = line.partition("=")
-            codes[name.strip()] = int(value)
-    return codes
-
-
 def main():
     header, netlist, folder, vdd = rb.environment()
     rb.write_spiceinit(folder)
-    codes = read_codes(folder)
     figures = {}
     cpu = 0.0
     for cell in CELLS:
-        code, qcode = codes.get(f"{cell}_code", 256), codes.get(f"{cell}_qcode", 8)
+        code, qcode, searched = trim.search_cell(header, netlist, folder / "trim", cell)
+        cpu += searched.cpu
+        figures[f"{cell}_code"], figures[f"{cell}_qcode"] = code, qcode
         extra_text, devices = broken_cells(Path(netlist).read_text(), cell)
         extra = folder / f"{cell}_broken.spice"
         extra.write_text(extra_text)

@@ -56,6 +56,9 @@ class Resonator:
             if data.ndim != 2 or len(data) < 100:
                 raise rb.SimulationError(f"{self.cell}: no AC data at code {code}")
             frequency, response = data[:, 0], data[:, 1] + 1j * data[:, 3]
+            magnitude = np.abs(response)
+            if magnitude.max() < 5 * np.median(magnitude):
+                raise rb.SimulationError(f"{self.cell}: no resonance at code {code}, Q code {qcode}")
             peak = frequency[np.argmax(np.abs(response))]
             window = np.abs(frequency / peak - 1) <= 0.015
             self.cache[key] = rb.fit_resonance(frequency[window], response[window])

@@ -1,6 +1,7 @@
 """Decks of the whole GLOBAND circuit for the loop, wake and pdown benches."""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,6 +53,40 @@ def code_sources(codes, vdd):
         for bit in range(bits):
             level = vdd if (code >> bit) & 1 else 0
             lines.append(f"v{name.lower()}_{bit} {name}_{bit} 0 {level}")
+    return lines
+
+
+def trim_initial_conditions(cells, codes, vdd, prefix):
+    """Start every trim unit's midpoints where months of power-up have left them.
+
+    An off unit's midpoints sit near VDD, held there by subthreshold NMOS of about a
+    gigaohm, so from a zero start they crawl for milliseconds and drag the switch junction
+    capacitance, hence the centre frequency, through the whole record. On units sit at VSS.
+    """
+    lines = ["* trim unit midpoints, settled"]
+    block = None
+    for line in cells.replace("\n+", " ").splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] in ("res1", "res2"):
+            block = fields[1]
+            continue
+        if fields[0].lower() == ".ends":
+            block = None
+            continue
+        model = next((f for f in fields[1:] if f.endswith("_tbit")), None)
+        if block is None or model is None or not fields[0].upper().startswith("X"):
+            continue
+        bit = re.fullmatch(r"T(\d)", fields[3])
+        if bit is None:
+            raise ValueError(f"{block}: trim unit {fields[0]} has no T pin at its 'on' port")
+        code = codes.trim1 if block == "res1" else codes.trim2
+        level = 0 if (code >> int(bit.group(1))) & 1 else vdd
+        for node in ("a", "b"):
+            lines.append(f".ic v({prefix}x{block}.{fields[0].lower()}.{node})={level}")
+    if len(lines) == 1:
+        raise ValueError("no trim units found in the resonators")
     return lines
 
 

@@ -50,7 +50,19 @@ packages it uses, runs the tests and then `signoff run` on each configuration.
 
 ## Ports
 
-PORTS_TABLE
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | in | IF input into rppd, common mode at VCM within 30 mV, 0 dBFS = 0.5 V peak differential |
+| REFP, REFN | in | 8 MHz sine, 0.4 V peak differential, common mode at VCM within 30 mV, rising zero crossing at the falling edge of CLK within 1 ns |
+| VCM | out | about 0.30 V, common mode for the radio's IF and reference drivers; load at most 20 pF and 2 uA |
+| CLK | in | 8 MHz, 50% duty within 2% |
+| IBIAS | in | 10 uA sunk by the macro; 0 when the radio turns it off |
+| EN | in | enable, launched by the radio from the falling edge of CLK; low at power-up |
+| TRIM1[8:0], TRIM2[8:0] | in | static centre trims of the two resonators, from the radio's factory table |
+| QTRIM1[3:0], QTRIM2[3:0] | in | static Q trims, from the same table |
+| DOUT | out | bitstream, changes after the falling edge of CLK; 6 MHz appears at -fs/4, so mix with 1, j, -1, -j (6.010 MHz lands at +10 kHz) |
+| READY | out | high from the 24th rising edge of CLK after EN rises (25th if EN changes inside the synchroniser's setup window) |
 
 ## Repository
 
