@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml signoff/benches_%.toml,$(wildcard signoff/*
 
 .PHONY: all seq seq-sim flow mapping tables test signoff pilot clean
 
-all: seq mapping
+all: seq mapping tables
 
 # sequencer: kit cells for the wake and pdown decks, Icarus image for d_cosim
 seq: $(SEQ)/seq_cells.spice $(SEQ)/seq_cosim.vvp
@@ -36,6 +36,14 @@ seq-sim:
 flow:
 	bash flow/run.sh
 
+# gm/ID and delay tables that the sizing comments cite
+tables: build/tables/.stamp
+
+build/tables/.stamp: scripts/gmid.py scripts/delay_table.py
+	$(PYTHON) scripts/gmid.py --corner tt --corner ss_cold
+	$(PYTHON) scripts/delay_table.py --corner tt --corner ss_cold
+	touch $@
+
 # loop mapping and resistor values
 mapping: build/mapping.json
 
@@ -48,6 +56,10 @@ test: all
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# 16-clock pilot of the whole-circuit deck, for its CPU time
+pilot: all
+	signoff sim signoff/globand.toml pilot --corner tt
 
 clean:
 	rm -rf build

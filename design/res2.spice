@@ -58,7 +58,7 @@ XMOFFAN an PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMT cs IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=15           ; 150 uA tail
 XM1 an XP cs cs sg13_lv_pmos w=150u l=0.5u ng=10          ; gm/ID 18, 1.3 mS, gmid.py pmos_tt_l0.5
 XM2 ap XN cs cs sg13_lv_pmos w=150u l=0.5u ng=10
-XMAL1 an VCM cs cs sg13_lv_pmos w=6u l=0.5u              ; 4% of the tail in normal use, 1/25 of XM1
+XMAL1 an VCM cs cs sg13_lv_pmos w=6u l=0.5u              ; 1/25 of XM1, about 5 uA at tt in normal use
 XMAL2 ap VCM cs cs sg13_lv_pmos w=6u l=0.5u
 XMC1 an vnc ln1 VSS sg13_lv_nmos w=12.6u l=0.5u           ; load cascode, gm/ID 12, gmid.py nmos_tt_l0.5
 XMC2 ap vnc ln2 VSS sg13_lv_nmos w=12.6u l=0.5u
@@ -127,7 +127,7 @@ XRZP ZP XP VSS res2_r4 w=8e-6 l=2.6e-6                   ; Rz
 XRZN ZN XN VSS res2_r4 w=8e-6 l=2.6e-6
 
 * cross-coupled Rx, tapped near X for the Q trim
-XRXAP OUTN TP VSS res2_r4 w=1e-6 l=37.28e-6   ; Rx 9.94 kOhm with the tap, zero damping near Q code 8
+XRXAP OUTN TP VSS res2_r4 w=1e-6 l=37.28e-6   ; Rx 9.94 kOhm with the tap, zero damping near Q code 10
 XRXBP TP XP VSS res2_r4 w=16e-6 l=4.2e-6                 ; 85 Ohm, 1/128 of Rx
 XRXAN OUTP TN VSS res2_r4 w=1e-6 l=37.28e-6
 XRXBN TN XN VSS res2_r4 w=16e-6 l=4.2e-6

@@ -117,3 +117,12 @@ gmin and source stepping fail, and in the whole circuit the RF DAC's quads (ever
 open in power-down) leave nodes with no DC path. The resonator benches use
 ``itl1=400 gminsteps=20``. The whole-circuit decks skip the operating point and ramp
 the supply from zero over 50 ns, which is also how the macro starts.
+
+Comparator latch drew 90 uA powered down
+----------------------------------------
+
+The first ``pdown`` run at ff_hot read 91.8 uA against the 5 uA limit. In power-down the
+comparator's clock is gated, both inputs of its NAND latch sit high, and from the
+supply ramp the two gates balanced at mid-rail (Q and QB both at 0.67 V) with their
+crowbar current flowing. The second NAND now has PD_N as a third input, so Q is held low
+in power-down. The same run then read 4.22 uA (``pdown`` bench, ff_hot).

@@ -47,18 +47,25 @@ Run  Change (tt)                            res1 DM     res2 DM     res1 CM     
 4    as 1, Rc 800 Ohm and Cc 0.24 pF        56.4        58.1        57.9        58.7
 ===  =====================================  ==========  ==========  ==========  ==========
 
-Run 4 was kept. With the new trim bank, the retuned Rt and Rx and the bleeders, the
-stability bench now searches the codes at each corner and measures there (degrees).
+Run 4 was kept. With the new trim bank, the retuned Rt and Rx, the bleeders and the CMFB
+offset from the IM3 work, the stability bench now searches the codes at each corner and
+measures there (degrees).
 
 =======  =============  =========  =========  =========  =========
 Corner   Codes          res1 DM    res2 DM    res1 CM    res2 CM
 =======  =============  =========  =========  =========  =========
-tt       256/7, 255/7   56.4       58.2       57.7       58.7
-ss_cold  92/7, 92/9     58.2       60.1       61.6       62.2
-ff_hot   472/0, 469/0   54.4       56.6       53.8       55.2
+tt       255/9, 254/10  57.2       58.9       59.6       60.3
+ss_cold  92/10, 91/12   59.0       60.6       62.4       62.8
+ff_hot   471/2, 468/0   54.7       57.0       56.1       57.3
 =======  =============  =========  =========  =========  =========
 
 ss_hot was not run.
+
+Note that the CM loop at the CMFB break starts at -180 deg with a magnitude of only 3.2 to
+8.7. The inputs follow the output CM through Rt and Rx, and the tail's output conductance
+closes a positive CM loop inside the one that is broken. The loop is stable because that
+magnitude stays above 1, which is a second gain margin of 10 to 19 dB at low frequency that
+the bench reports only as the low-frequency gain in its log.
 
 OTA latch at ff_hot
 -------------------
@@ -67,16 +74,16 @@ The first stability run at ff_hot found no unity-gain crossing. The operating po
 outputs at VDD, the inputs (which follow the output CM through Rt and Rx) near VDD and the
 PMOS input pair off, so nothing pulled the first-stage outputs up and the CMFB had nothing
 left to act on. The first cut has the same second state. We added a PMOS bleeder from the
-tail to each first-stage output with its gate at VCM. In normal use it sees the same Vsg as
-the input device and carries 1/25 of its current. Once the input CM rises, it takes the tail
+tail to each first-stage output with its gate at VCM. It is 1/25 of the input device's width
+and carries about 5 uA at tt in normal use. Once the input CM rises, it takes the tail
 current and pulls the outputs down again. A transient at ff_hot that forced both outputs to
 2.2 V for 1 us came back to 0.300 V within 4 us, while the netlist without the bleeders
 started in the latched state. The benches also start the operating point from the
 post-reset state with nodesets.
 
-A remaining concern at ff_hot is the load cascode XMC1, which runs 88 mV below its Vdsat
-because the first-stage output sits at the Vgs of XM5 (0.355 V). The DC loop gain falls from
-114 at tt to 70 there.
+A remaining concern at ff_hot is the load cascode XMC1, which runs about 90 mV below its
+Vdsat because the first-stage output sits at the Vgs of XM5 (0.355 V). The DC gain of the
+res1 DM loop falls from 130 at tt to 75 there.
 
 Trim range
 ----------
@@ -84,23 +91,23 @@ Trim range
 The first cut spanned 0.81 to 1.18 of the mid-code capacitance. The bcs corner needs more than
 +22%. We moved the unit cell from 1.42 um to 1.6 um, lowered the fixed Cb and Cg to keep the
 mid-code value, and widened every switch with its cell. The bank now spans 0.77 to 1.23
-(centre +30.2% at code 0 and -18.8% at code 511 at tt). The LSB is about 0.085% and 0.13%
-across the MSB step.
+(centre +30.1% at code 0 and -18.8% at code 511 at tt). The LSB is about 0.085%, and
+0.13% across the MSB step.
 
 =======  ==========  ==========  ==============  ==============  ============
 Corner   res1 code   res2 code   res1 error (%)  res2 error (%)  MSB switch
 =======  ==========  ==========  ==============  ==============  ============
-tt       256/7       255/7       0.029           0.025           38.4 Ohm
-ss_cold  92/7        92/9        0.076           0.124           42.5 Ohm
-ff_hot   472/0       469/0       0.009           0.071           40.3 Ohm
+tt       255/9       254/10      0.027           0.031           38.4 Ohm
+ss_cold  92/10       91/12       0.146           0.085           42.5 Ohm
+ff_hot   471/2       468/0       0.047           0.043           40.3 Ohm
 =======  ==========  ==========  ==============  ==============  ============
 
 Codes are given as centre code/Q code, searched at 1.2 V, and the error is measured at the
 corner's supply.
 
-At ff_hot the code sits 40 steps from the top, about 2.9% of centre, and the Q trim is at its
-end stop. The trimmed Q there is 550 (res1) and 298 (res2), so its magnitude still meets the floor of
-200, but there is no Q trim left for mismatch. A wider Q step would fix this.
+At ff_hot the code sits 40 steps from the top, about 2.9% of centre. The trimmed Q there is
+2140 (res1) and 5010 (res2) at 1.32 V, but res2 uses Q code 0, so it has no Q trim left in
+that direction for mismatch. The Q codes span 0 to 12 over the three corners.
 
 IM3
 ---
@@ -124,18 +131,21 @@ q0    phase-margin design                        -43.2       0.188 V
 q1    CMFB pair 2 to 1 (outputs up 50 mV)        -48.8       0.237 V
 q2    as q1, XM5 and XM6 at 96 um                -49.3       0.235 V
 q3    CMFB pair 3 to 1 (outputs up 74 mV)        -50.5       0.261 V
+2     final design (XMCR halved), full bench     -51.5       not recorded
 ====  =========================================  ==========  ===============
 
 The first 50 mV of headroom gave 5.6 dB, the next 24 mV only 1.7 dB and a wider XM5 0.5 dB,
-so past q1 the Vds margin no longer sets IM3. We kept the q1 offset, because q3 lifts the
-input CM by the same amount and eats into the tail's headroom at ss_cold. The wider XM5 was
-not kept, since it lowers the first-stage output, where the load cascode is already short
+so past q1 the Vds margin no longer sets IM3. We kept the q1 offset, because the last 1.7 dB of q3
+costs another 24 mV of CM shift at every node downstream, the comparator input included, and
+more bleeder current. The wider XM5 was not kept, since it lowers the first-stage output, where the load cascode is already short
 of headroom at ff_hot.
 
 With XMCS doubled as in q1, the CM loop gain rose by a third and the CM margin at ff_hot fell
 to 46.7 deg (res1) and 48.1 deg (res2). We therefore halved XMCR instead, which gives the same
 2 to 1 ratio with a lower CM loop gain. The outputs now sit 39 mV above VCM at tt, 19 mV at
-ss_cold and 56 mV at ff_hot.
+ss_cold and 56 mV at ff_hot. The full bench gives -51.5 dBc at tt (run 2), with 1.045 mA in
+each resonator, so the row is still missed by 8.5 dB. ss_cold and ff_hot were not run.
 
-The remaining gap of about 10 dB points at the low loop gain at resonance. Closing it needs
-more first-stage gain at 6 MHz than the phase margin allows with this OTA.
+The remaining gap points at the low loop gain at resonance. We expect that
+closing it needs more first-stage gain at 6 MHz than the phase margin allows with this OTA,
+but that was not tried.

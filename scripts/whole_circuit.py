@@ -18,6 +18,7 @@ RAMP_S = 50e-9                # supply ramp at the start of every transient
 FULL_SCALE_V = 0.25           # per side
 REF_PEAK_V = 0.2              # per side
 VCM_LOAD_F = 20e-12           # the port table's largest load on VCM
+VCM_LOAD_A = 2e-6
 IBIAS_A = 10e-6
 DOUT_LOAD_F = 100e-15
 
@@ -119,8 +120,9 @@ def stimulus(vdd, tone_hz, dbfs, ibias_on=True, en=True, stop_s=None):
         "rref_n refn_src REFN 50",
         "* bias current sourced by the radio into IBIAS",
         f"ibias 0 IBIAS {IBIAS_A if ibias_on else 0}",
-        "* loads",
+        "* loads, the radio's largest on VCM",
         f"cvcm VCM 0 {VCM_LOAD_F}",
+        f"ivcm VCM 0 {VCM_LOAD_A}",
         f"cdout DOUT 0 {DOUT_LOAD_F}",
         f"cready READY 0 {DOUT_LOAD_F}",
     ]
