@@ -126,3 +126,17 @@ comparator's clock is gated, both inputs of its NAND latch sit high, and from th
 supply ramp the two gates balanced at mid-rail (Q and QB both at 0.67 V) with their
 crowbar current flowing. The second NAND now has PD_N as a third input, so Q is held low
 in power-down. The same run then read 4.22 uA (``pdown`` bench, ff_hot).
+
+Trim midpoints drifted through the tone record
+----------------------------------------------
+
+The first whole-circuit run read 58.4 dB at tt, where halves of the same record read 66
+to 68 dB. The fitted tone's phase drifted by 2.8 mrad across the 1024 clocks, about
+4.6 Hz, and one fit over the record left that drift in the residual. The deck started
+from zero volts, and the midpoints of every trim unit that is off sit near VDD behind
+gigaohm subthreshold NMOS. They crawled upward for the whole run, dragging the switch
+junction capacitance and so the resonators' centres. In the macro they settle once,
+milliseconds after the supply comes up and long before the first burst. The whole-circuit
+decks now start those midpoints at VDD, and on-unit midpoints at VSS, with ``.ic``. The
+next run, which also had the reworked resonators, read 63.7 dB (``loop`` bench, tt), so
+the share of each change in the gain was not measured apart.

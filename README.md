@@ -24,7 +24,57 @@ half a clock and is taken up by a direct path into the quantizer.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/globand.toml` on 2026-12-20, on
+the schematics with estimated wire loads (no block is drawn yet), at the corner named.
+tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and
+85 C. The real-number model does not exist yet, so no model figure is given.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
+|---|---|---|---|---|---|---|
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 60.1 | 58.9 | no value (1) | 63.1 | schematic, `loop` |
+| Tone gain over 128 clocks (not yet compared with the model) | | 0.28 dB | 0.20 dB | no value (1) | -0.03 dB | schematic, `loop` |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.27 | 0.26 | no value (1) | 0.23 | schematic, `loop` |
+| Power while converting | at most 7 mW | 2.63 | | | | schematic, `loop` |
+| First resonator centre after trim | within 0.3% | 0.027 | 0.146 | 0.121 | 0.047 | schematic, `trim` (2) |
+| Second resonator centre after trim | within 0.3% | 0.031 | 0.085 | 0.062 | 0.043 | schematic, `trim` |
+| Q after trim, first and second resonator | abs at least 200 (budget) | -16500, -2700 | 667, 751 | 95, 88 (3) | 2140, 5010 | schematic, `trim` |
+| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -51.5 | -53.7 | -51.0 | -44.8 | schematic, `im3` (2) |
+| Phase margin, differential loops (first, second) | at least 45 deg | 57.2, 58.9 | 59.0, 60.6 | 64.6, 66.3 | 54.7, 57.0 | schematic, `stability` |
+| Phase margin, common-mode loops (first, second) | at least 45 deg | 59.6, 60.3 | 62.4, 62.8 | 58.9, 59.4 | 56.1, 57.3 | schematic, `stability` |
+| Supply current powered down, IBIAS off | at most 5 uA | | | | 2.70 | schematic, `pdown` |
+| Common-mode error 2 us after enable | at most 10 mV | 7.4 | 2.8 | 7.6 | 12.5 | schematic, `wake` |
+| Bias current error 2 us after enable | at most 2% | 0.000 | 0.000 | 0.000 | 0.000 | schematic, `wake` |
+| READY after enable | 24 clocks | 24 | 24 | 24 | 24 | schematic, `wake` |
+| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus, `seq` |
+| Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
+
+(1) At ss_hot the whole-circuit transient stops with "timestep too small" 108 us into the
+record, so the loop bench gives no figure there. (2) The specification judges these rows
+on the first resonator's extracted layout, which is not drawn yet; the figures are from
+its schematic. (3) At ss_hot both Q trims sit at code 0 and cannot reach the budget's
+abs(Q) of 200. Every open item, with its reason, is in `signoff/pending`.
+
+The pdown figure at ff_hot splits into 0.72 uA of logic and 1.98 uA of analog current.
+The comparator, DAC, direct-path and bias blocks also have their own decks (`cmp`,
+`rfdac`, `eldac`, `bias`), which no row uses. They were run once at tt while designing:
+the comparator resolves 1 mV in 0.85 ns (1.69 ns at ss_cold), each DAC path's pulse
+amplitude is within 0.01% of V_REF/R, the direct path steps the summing node by
+-27.3 mV, and VCM is 0.300 V.
+
+CPU time of each bench at tt, one ngspice thread:
+
+| Bench | CPU time |
+|---|---|
+| 16-clock pilot of the whole-circuit deck (`make pilot`) | 44 s |
+| `loop`, 1080 clocks with the trim search | 51 min |
+| `wake` (settled run and wake-up run) | 5.3 min |
+| `pdown` (ff_hot) | 1.8 min |
+| `trim` | 1.5 min |
+| `stability` with its trim search | 1.7 min |
+| `im3` | 7.6 min |
+| `seq`, `flow` | under 1 s, about 50 s |
+
+The whole `signoff run` took 56 minutes of wall time on eight cores.
 
 ## Use
 
