@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import inloop_fit  # noqa: E402
 import ngspice_run  # noqa: E402
 import spectrum  # noqa: E402
 import whole_circuit as wc  # noqa: E402
@@ -17,14 +19,21 @@ TONE_HZ = 6.010e6
 LEVEL_DBFS = -6.0
 WAKE, SETTLE, RECORD = 24, 32, 1024
 GAIN_CLOCKS = 128
+FIT_CLOCKS = 128
 OUTPUTS = ("xcore.y1p", "xcore.y1n", "xcore.y2p", "xcore.y2n")
 
 
 def trim_codes(folder):
-    """Centre and Q codes searched at 1.2 V for this corner's process and temperature."""
+    """Centre and Q codes searched in place at 1.2 V for this corner's process and temperature."""
     import trim
     found = trim.search(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
-    return wc.Codes(found["res1_code"], found["res2_code"], found["res1_qcode"], found["res2_qcode"])
+    return wc.Codes(found["res1_code"], found["res2_code"], found["res1_qcode"], found["res2_qcode"]), found
+
+
+def fixture_prediction(folder, found, vdd):
+    """The trim fixture's centre and Q at the chosen codes and the loop's own supply."""
+    import trim
+    return trim.predict(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, found, vdd)
 
 
 def build(header, cells, codes, vdd, clocks, folder):
@@ -36,10 +45,14 @@ def build(header, cells, codes, vdd, clocks, folder):
     body += wc.stimulus(vdd, TONE_HZ, LEVEL_DBFS) + wc.code_sources(codes, vdd) + wc.instance("cosim")
     body += wc.trim_initial_conditions(cells, codes, vdd, "xcore.")
     probes = ["v(DOUT)", "v(READY)", "i(vdd)"] + [f"v({node})" for node in OUTPUTS]
+    # The co-simulated sequencer makes ngspice force trtol to 1. xtrtol puts the default 7
+    # back, which takes a third of the time points out of the run.
     control = [
         "save " + " ".join(probes),
+        "set xtrtol=7",
         f"tran 0.5n {stop:.4e} 0 2n uic",
-                "wrdata loop_wave.txt " + " ".join(probes),
+        "rusage all",
+        "wrdata loop_wave.txt " + " ".join(probes),
     ]
     return wc.deck("* GLOBAND whole circuit, tone run", body, control), probes
 
@@ -51,6 +64,44 @@ def bits_from(wave, vdd, first_edge, count):
     if np.any(np.abs(levels - vdd / 2) < 0.2 * vdd):
         raise ngspice_run.SimulationError("DOUT is mid-rail at a sampling instant")
     return np.where(levels > vdd / 2, 1.0, -1.0)
+
+
+def resonator_samples(wave, first, count):
+    """Differential outputs at the rising edges where the comparator samples them."""
+    instants = np.array([wc.edge_time(k) for k in range(first, first + count)])
+    return [wc.sample_at(wave["time"], wave[f"v(xcore.y{index}p)"], instants)
+            - wc.sample_at(wave["time"], wave[f"v(xcore.y{index}n)"], instants) for index in (1, 2)]
+
+
+def profile(log, clocks):
+    """Accepted time points and Newton iterations a clock, from the rusage lines."""
+    figures = {}
+    for name, pattern in (("timepoints", r"^Accepted timepoints\s*=\s*(\d+)"),
+                          ("iterations", r"^Total iterations\s*=\s*(\d+)")):
+        found = re.findall(pattern, log, re.M)
+        if not found:
+            raise ngspice_run.SimulationError(f"no '{name}' in the rusage lines")
+        figures[name] = int(found[-1]) / clocks
+    return figures
+
+
+def report_resonators(wave, vdd, first, count, found, folder):
+    """In-loop centre and Q of each resonator, and the trim fixture's figures at the same codes."""
+    bits = bits_from(wave, vdd, first, count)
+    first_samples, second_samples = resonator_samples(wave, first, count)
+    np.savetxt(folder / "loop_samples.txt", np.stack([first_samples, second_samples, bits], axis=1),
+               header="y1 y2 decision, at the rising edges of the record")
+    fitted = inloop_fit.fit(first_samples, second_samples, bits, TONE_HZ, wc.CLOCK_HZ)
+    for cell, resonance in zip(("res1", "res2"), fitted):
+        print(f"{cell}_inloop_error_pct = {resonance.error_pct:.4f}")
+        print(f"{cell}_inloop_q = {resonance.q:.1f}")
+        print(f"{cell}_inloop_inverse_q = {resonance.inverse_q:.5f}")
+        print(f"{cell}_inloop_fit_residual = {resonance.residual:.2e}")
+    if found is not None:
+        for name, value in fixture_prediction(folder / "trim", found, vdd).items():
+            print(f"{name.replace('_', '_fixture_', 1)} = {value:.4f}")
+        for cell in ("res1", "res2"):
+            print(f"{cell}_search_cpu_s = {found[f'{cell}_search_cpu_s']:.1f}")
 
 
 def ready_edge(wave, vdd):
@@ -70,17 +121,25 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, cells = ngspice_run.header_and_cells()
 
-    codes = wc.Codes() if args.mid_codes else trim_codes(folder / "trim")
+    if args.mid_codes:
+        codes, found = wc.Codes(), None
+    else:
+        codes, found = trim_codes(folder / "trim")
     text, probes = build(header, cells, codes, vdd, args.clocks, folder)
     run = ngspice_run.run(text, folder, "loop")
     wave = wc.read_wrdata(folder / "loop_wave.txt", probes)
+    load = profile(run.log, wc.clocks_to_seconds(args.clocks) * wc.CLOCK_HZ)
 
+    first = WAKE + SETTLE + 1
     if args.clocks < WAKE + SETTLE + RECORD:
         print(f"pilot_clocks = {args.clocks}")
         print(f"pilot_cpu_s = {run.cpu_s:.1f}")
+        print(f"loop.timepoints_per_clock = {load['timepoints']:.1f}")
+        print(f"loop.iterations_per_clock = {load['iterations']:.1f}")
+        if args.clocks - first >= FIT_CLOCKS:
+            report_resonators(wave, vdd, first, args.clocks - first, found, folder)
         return 0
 
-    first = WAKE + SETTLE + 1
     bits = bits_from(wave, vdd, first, RECORD)
     np.savetxt(folder / "loop_bits.txt", (bits > 0).astype(int), fmt="%d")
     bits = spectrum.read_bits(folder / "loop_bits.txt", RECORD)
@@ -102,6 +161,9 @@ def main(argv=None):
     print(f"trim2_code = {codes.trim2}")
     print(f"qtrim1_code = {codes.qtrim1}")
     print(f"qtrim2_code = {codes.qtrim2}")
+    report_resonators(wave, vdd, first, RECORD, found, folder)
+    print(f"loop.timepoints_per_clock = {load['timepoints']:.1f}")
+    print(f"loop.iterations_per_clock = {load['iterations']:.1f}")
     print(f"cpu_s = {run.cpu_s:.1f}")
     return 0
 

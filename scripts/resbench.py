@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design"
 CENTRE_HZ = 6e6
 TRIM_BITS = 9
 Q_BITS = 4
@@ -64,17 +65,185 @@ def bit_sources(prefix, pins, value, supply):
     return lines
 
 
-def rppd(name, a, b, ohms, width_um=0.5):
-    """Bench resistor in four rppd segments; length from the kit's sheet and head resistance."""
-    per_um = 256.9 * 1.006 / (width_um + 0.006)
-    heads = 70.0 / width_um
-    length = max((ohms / 4 - heads) / per_um, 0.5)
-    nodes = [a, f"{name}_1", f"{name}_2", f"{name}_3", b]
-    return [f"X{name}{k} {nodes[k]} {nodes[k + 1]} 0 rppd w={width_um}u l={length:.3f}u b=0" for k in range(4)]
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE_MODELS = ("rppd", "cap_cmim")
+RESONATORS = ("res1", "res2")
+LOAD_PORTS = ("XP", "XN", "MP", "MN", "OUTP", "OUTN")
+# the quads and the direct path held in one state: DP high, DN low
+STATIC_NETS = {"vdd": "VDD", "vss": "0", "dp": "VDD", "dn": "0", "vcm": "VCM", "refp": "REFP", "refn": "REFN"}
+
+
+class Subckt:
+    def __init__(self, name, ports):
+        self.name, self.ports = name, ports
+        self.elements = []
+        self.text = []
+
+
+def read_subckts(path):
+    """Subcircuits of a netlist by lowercase name, with their elements as token lists."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    subckts, current = {}, None
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            ports = [token.lower() for token in tokens[2:] if "=" not in token]
+            current = subckts[tokens[1].lower()] = Subckt(tokens[1].lower(), ports)
+            current.text.append(line)
+        elif keyword == ".ends":
+            if current is not None:
+                current.text.append(line)
+            current = None
+        elif current is not None:
+            current.text.append(line)
+            if not keyword.startswith("."):
+                current.elements.append(tokens)
+    return subckts
+
+
+def element_nodes(tokens):
+    """Nodes and model of one element line; params and values are dropped."""
+    kind = tokens[0][0].upper()
+    if kind in "CR":
+        return [node.lower() for node in tokens[1:3]], kind
+    if kind == "X":
+        positional = [token for token in tokens[1:] if "=" not in token]
+        return [node.lower() for node in positional[:-1]], positional[-1].lower()
+    return [], None
+
+
+def is_passive(model, subckts, seen=()):
+    if model in PASSIVE_MODELS or model in ("C", "R"):
+        return True
+    if model not in subckts or model in seen:
+        return False
+    return all(is_passive(element_nodes(tokens)[1], subckts, seen + (model,))
+               for tokens in subckts[model].elements)
+
+
+def flood(subckt, entries, subckts):
+    """Elements of a neighbour that carry signal from its entry ports: passive parts, and
+    MOS switches whose gate is a statically driven port. The flood stops at every port."""
+    ports = set(subckt.ports)
+    open_nodes = set(entries)
+    taken = []
+    grown = True
+    while grown:
+        grown = False
+        for index, tokens in enumerate(subckt.elements):
+            if index in taken:
+                continue
+            nodes, model = element_nodes(tokens)
+            if model in MOS_MODELS:
+                drain, gate, source = nodes[0], nodes[1], nodes[2]
+                if gate not in ports or not ({drain, source} & open_nodes):
+                    continue
+                carriers = [drain, source]
+            elif is_passive(model, subckts):
+                carriers = nodes
+            else:
+                continue
+            if not set(carriers) & open_nodes:
+                continue
+            taken.append(index)
+            grown = True
+            open_nodes |= {node for node in carriers if node not in ports}
+    return [subckt.elements[index] for index in sorted(taken)]
+
+
+def renamed(tokens, nodes, mapping, models):
+    """The element line with its nodes mapped; a copied subcircuit gets its load_ name."""
+    out = [tokens[0]]
+    remaining = list(nodes)
+    for token in tokens[1:]:
+        if "=" not in token and remaining and token.lower() == remaining[0]:
+            out.append(mapping(remaining.pop(0)))
+        elif "=" not in token and token.lower() in models:
+            out.append(models[token.lower()])
+        else:
+            out.append(token)
+    return " ".join(out)
+
+
+def loop_loads(cell):
+    """The loads that the loop puts on one resonator, read from the design netlists.
+
+    Core-level capacitors on its X, M and output nets are copied, and each neighbour on
+    those nets is flooded from the shared ports: the quads up to REFP and REFN, the direct
+    path's summing resistors, the next resonator's input resistor. A port reached that
+    another resonator drives is held at VCM, because its amplifier holds it there. The
+    comparator's input gates behind the summing resistors are left out.
+    """
+    core = read_subckts(DESIGN / "globand.spice")["globand_core"]
+    instances = [tokens for tokens in core.elements if tokens[0][0].upper() == "X"]
+    dut = next(tokens for tokens in instances if element_nodes(tokens)[1] == cell)
+    dut_ports = read_subckts(DESIGN / f"{cell}.spice")[cell].ports
+    net_to_port = {net: port.upper() for net, port in zip(element_nodes(dut)[0], dut_ports)
+                   if port.upper() in LOAD_PORTS}
+    held = {net for tokens in instances if tokens is not dut and element_nodes(tokens)[1] in RESONATORS
+            for net in element_nodes(tokens)[0]}
+
+    floating = set()
+
+    def core_net(net):
+        if net in net_to_port:
+            return net_to_port[net]
+        if net in STATIC_NETS:
+            return STATIC_NETS[net]
+        if net in held:
+            return "VCM"
+        floating.add(net)
+        return f"load_{net}"
+
+    lines, definitions = [], {}
+    for tokens in instances:
+        if tokens is dut:
+            continue
+        nets, model = element_nodes(tokens)
+        library = read_subckts(DESIGN / f"{model}.spice")
+        ports = library[model].ports
+        outer = dict(zip(ports, nets))
+        entries = [port for port, net in outer.items() if net in net_to_port]
+        if not entries:
+            continue
+        prefix = tokens[0].lower()
+        for element in flood(library[model], entries, library):
+            nodes, kind = element_nodes(element)
+            models = {}
+            if kind in library:
+                models[kind] = f"load_{kind}"
+                definitions[kind] = library[kind].text
+            lines.append(renamed([f"{element[0]}_{prefix}"] + element[1:], nodes,
+                                 lambda node: core_net(outer[node]) if node in outer else f"{prefix}_{node}",
+                                 models))
+    capacitors = [tokens for tokens in core.elements if tokens[0][0].upper() == "C"]
+    for tokens in capacitors:
+        nets, _ = element_nodes(tokens)
+        if set(nets) & set(net_to_port):
+            lines.append(renamed(tokens, nets, core_net, {}))
+    for tokens in capacitors:
+        nets, _ = element_nodes(tokens)
+        if set(nets) & floating and not set(nets) & set(net_to_port):
+            lines.append(renamed(tokens, nets, core_net, {}))
+    copied = []
+    for name, text in definitions.items():
+        copied += [text[0].replace(text[0].split()[1], f"load_{name}", 1), *text[1:-1], f".ends load_{name}"]
+    if any(" REFP" in line or " REFN" in line for line in lines):
+        lines += ["VREFP REFP VCM 0", "VREFN REFN VCM 0"]
+    return copied + lines
 
 
 def fixture(cell, code, qcode, supply, drive=True):
-    """Supplies, bias, neighbours and trim codes for one resonator, instance XDUT.
+    """Supplies, bias, the loop's own loads and trim codes for one resonator, instance XDUT.
 
     The AC drive enters through the cell's own input resistor, so the response from
     INP/INN to the outputs has a constant numerator near the resonance.
@@ -96,14 +265,7 @@ def fixture(cell, code, qcode, supply, drive=True):
         ".nodeset v(xdut.xota.an)=0.4 v(xdut.xota.ap)=0.4 v(xdut.xota.cs)=0.7 v(xdut.xota.ct)=0.7",
         ".nodeset v(xdut.xota.ds)=0.42 v(xdut.xota.dr)=0.42 v(xdut.xota.cms)=0.3",
     ]
-    if cell == "res1":
-        lines += rppd("DACP", "MP", "VCM", 112e3) + rppd("DACN", "MN", "VCM", 112e3)
-        lines += rppd("NEXTP", "OUTP", "VCM", 40e3) + rppd("NEXTN", "OUTN", "VCM", 40e3)
-    else:
-        lines += rppd("DACP", "MP", "VCM", 92.7e3) + rppd("DACN", "MN", "VCM", 92.7e3)
-        lines += rppd("DAXP", "XP", "VCM", 185.6e3) + rppd("DAXN", "XN", "VCM", 185.6e3)
-        lines += rppd("SUMP", "OUTP", "VCM", 10e3, 1.0) + rppd("SUMN", "OUTN", "VCM", 10e3, 1.0)
-        lines += ["CCMPP OUTP 0 20f", "CCMPN OUTN 0 20f"]
+    lines += loop_loads(cell)
     lines += bit_sources("T", [f"T{k}" for k in range(TRIM_BITS)], code, supply)
     lines += bit_sources("Q", [f"Q{k}" for k in range(Q_BITS)], qcode, supply)
     pins = " ".join([f"T{k}" for k in range(TRIM_BITS)] + [f"Q{k}" for k in range(Q_BITS)])

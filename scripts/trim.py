@@ -4,6 +4,7 @@
 search(header, netlist, folder) returns the codes; the whole-circuit benches call it per corner.
 """
 
+import resource
 import sys
 from pathlib import Path
 
@@ -11,9 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import resbench as rb  # noqa: E402
+import whole_circuit as wc  # noqa: E402
 
 CELLS = ("res1", "res2")
-MSB_PIN = "T8"
 
 
 def ac_deck(header, netlist, cell, code, qcode, supply):
@@ -49,9 +50,10 @@ class Resonator:
     def measure(self, code, qcode):
         key = (code, qcode)
         if key not in self.cache:
+            before = child_cpu_s()
             output = rb.run(self.folder, "ac", ac_deck(self.header, self.netlist, self.cell, code, qcode,
                                                         self.supply))
-            self.cpu += rb.cpu_seconds(output)
+            self.cpu += child_cpu_s() - before
             data = np.loadtxt(self.folder / "sweep.txt")
             if data.ndim != 2 or len(data) < 100:
                 raise rb.SimulationError(f"{self.cell}: no AC data at code {code}")
@@ -71,49 +73,52 @@ class Resonator:
         return abs(self.measure(code, qcode)[0] - rb.CENTRE_HZ)
 
 
-def search_centre(resonator, qcode, start=None):
-    """Binary search for the last code at or above 6 MHz (centre falls with code), then neighbours."""
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def predict_code(resonator, qcode):
+    """1/f is within a fraction of a step of linear in the code, so two codes predict it."""
     top = 2 ** rb.TRIM_BITS - 1
-    if start is None:
-        low, high = 0, top
-        while high - low > 1:
-            middle = (low + high) // 2
-            if resonator.measure(middle, qcode)[0] >= rb.CENTRE_HZ:
-                low = middle
-            else:
-                high = middle
-        candidates = {low, high}
-    else:
-        candidates = {start}
-    best = min(candidates, key=lambda code: resonator.error(code, qcode))
+    probes = (top // 4 + 1, 3 * (top // 4) + 1)
+    inverse = [1 / resonator.measure(code, qcode)[0] for code in probes]
+    slope = (inverse[1] - inverse[0]) / (probes[1] - probes[0])
+    return min(max(int(round(probes[0] + (1 / rb.CENTRE_HZ - inverse[0]) / slope)), 0), top)
+
+
+def search_centre(resonator, qcode, start):
+    """Steps from start towards 6 MHz (the centre falls as the code rises) while the error shrinks."""
+    top = 2 ** rb.TRIM_BITS - 1
+    best = start
     while True:
-        around = [code for code in (best - 1, best + 1) if 0 <= code <= top]
-        better = min(around + [best], key=lambda code: resonator.error(code, qcode))
-        if better == best:
+        step = best + 1 if resonator.measure(best, qcode)[0] > rb.CENTRE_HZ else best - 1
+        if not 0 <= step <= top or resonator.error(step, qcode) >= resonator.error(best, qcode):
             return best
-        best = better
+        best = step
 
 
 def search_q(resonator, code):
-    """1/Q is close to linear in the Q code: two points, then the neighbours of the zero."""
+    """1/Q rises close to linearly with the Q code: two points, then steps towards zero damping."""
     top = 2 ** rb.Q_BITS - 1
     inverse = {q: 1 / resonator.measure(code, q)[1] for q in (4, 12)}
     slope = (inverse[12] - inverse[4]) / 8
     guess = 8 if slope == 0 else int(round(4 - inverse[4] / slope))
     best = min(max(guess, 0), top)
     while True:
-        around = [q for q in (best - 1, best + 1) if 0 <= q <= top]
-        better = min(around + [best], key=lambda q: abs(1 / resonator.measure(code, q)[1]))
-        if better == best:
+        damping = 1 / resonator.measure(code, best)[1]
+        step = best - 1 if damping * slope > 0 else best + 1
+        if not 0 <= step <= top or abs(1 / resonator.measure(code, step)[1]) >= abs(damping):
             return best
-        best = better
+        best = step
 
 
 def search_cell(header, netlist, folder, cell):
+    """Codes for one resonator, searched at 1.2 V with the loads it has in the loop."""
     resonator = Resonator(header, netlist, folder, cell, rb.SEARCH_VDD)
-    code = search_centre(resonator, 8)
+    code = search_centre(resonator, 8, predict_code(resonator, 8))
     qcode = search_q(resonator, code)
-    code = search_centre(resonator, qcode, start=code)
+    code = search_centre(resonator, qcode, code)
     return code, qcode, resonator
 
 
@@ -121,24 +126,28 @@ def search(header, netlist, folder):
     """Centre and Q codes of both resonators at 1.2 V, for the corner that the header sets."""
     codes = {}
     for cell in CELLS:
-        code, qcode, _ = search_cell(header, netlist, folder, cell)
+        code, qcode, resonator = search_cell(header, netlist, folder, cell)
         codes[f"{cell}_code"], codes[f"{cell}_qcode"] = code, qcode
+        codes[f"{cell}_search_cpu_s"] = resonator.cpu
+        codes[f"{cell}_search_runs"] = resonator.runs
     return codes
+
+
+def predict(header, netlist, folder, codes, supply):
+    """Centre error in % and Q of each resonator in the fixture at the given codes and supply."""
+    figures = {}
+    for cell in CELLS:
+        resonator = Resonator(header, netlist, folder, cell, supply)
+        centre, q = resonator.measure(codes[f"{cell}_code"], codes[f"{cell}_qcode"])
+        figures[f"{cell}_error_pct"] = (centre / rb.CENTRE_HZ - 1) * 100
+        figures[f"{cell}_q"] = q
+    return figures
 
 
 def msb_switch_ohm(header, netlist, folder, cell, supply):
     """On-resistance of the widest switch on the MSB trim line, alone, from a DC operating point."""
-    text = Path(netlist).read_text()
-    widths = set()
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 4 and fields[0].upper().startswith("X") and fields[3] == MSB_PIN \
-                and any(field == f"{cell}_tbit" for field in fields):
-            for field in fields:
-                if field.startswith("wsw="):
-                    widths.add(field[4:])
-    if not widths:
-        raise rb.SimulationError(f"{cell}: no MSB trim unit found")
+    widths = {unit.params["wsw"] for unit in wc.trim_units(Path(netlist).read_text(), cell)
+              if unit.bit == rb.TRIM_BITS - 1}
     worst = 0.0
     for index, width in enumerate(sorted(widths)):
         deck = "\n".join([
@@ -158,6 +167,7 @@ def main():
     codes = {}
     for cell in CELLS:
         code, qcode, searched = search_cell(header, netlist, folder, cell)
+        search_cpu, search_runs = searched.cpu, searched.runs
         codes[f"{cell}_code"], codes[f"{cell}_qcode"] = code, qcode
         corner = searched if abs(vdd - rb.SEARCH_VDD) < 1e-9 else Resonator(header, netlist, folder, cell, vdd)
         centre, q = corner.measure(code, qcode)
@@ -165,6 +175,10 @@ def main():
         figures[f"{cell}_q"] = q
         figures[f"{cell}_code"] = code
         figures[f"{cell}_qcode"] = qcode
+        figures[f"{cell}_supply_shift_pct"] = (centre - searched.measure(code, qcode)[0]) / rb.CENTRE_HZ * 100
+        figures[f"{cell}_qcode_margin"] = min(qcode, 2 ** rb.Q_BITS - 1 - qcode)
+        figures[f"{cell}_search_cpu_s"] = search_cpu
+        figures[f"{cell}_search_runs"] = search_runs
         neighbour = code + 1 if code < 2 ** rb.TRIM_BITS - 1 else code - 1
         step = searched.measure(neighbour, qcode)[0] - searched.measure(code, qcode)[0]
         figures[f"{cell}_step_pct"] = abs(step) / rb.CENTRE_HZ * 100
@@ -172,7 +186,8 @@ def main():
         figures[f"{cell}_range_high_pct"] = (searched.measure(2 ** rb.TRIM_BITS - 1, qcode)[0] / rb.CENTRE_HZ - 1) * 100
         ohms = msb_switch_ohm(header, netlist, folder, cell, vdd)
         figures["msb_switch_ohm" if cell == "res1" else f"{cell}_msb_switch_ohm"] = ohms
-        rb.log(f"{cell}: {searched.runs} runs at 1.2 V, ngspice time {searched.cpu + (corner.cpu if corner is not searched else 0):.1f} s")
+        rb.log(f"{cell}: {search_runs} runs and {search_cpu:.1f} s of CPU in the search, "
+               f"{searched.runs} runs at 1.2 V in all")
     with open(folder / "trim_codes.txt", "w") as handle:
         for name, value in codes.items():
             handle.write(f"{name} = {value}\n")
