@@ -18,8 +18,8 @@ XM1 sp INP tail VDD sg13_lv_pmos w=6u l=0.25u ng=2
 XM2 sn INN tail VDD sg13_lv_pmos w=6u l=0.25u ng=2
 XM3 outn outp sp VDD sg13_lv_pmos w=2u l=0.13u       ; latch pair, minimum length for speed
 XM4 outp outn sn VDD sg13_lv_pmos w=2u l=0.13u
-XM5 outn outp VSS VSS sg13_lv_nmos w=1u l=0.13u
-XM6 outp outn VSS VSS sg13_lv_nmos w=1u l=0.13u
+XM5 outn outp VSS VSS sg13_lv_nmos w=3u l=0.13u       ; holds the metastable point at 0.48 to 0.53 V, below the detectors
+XM6 outp outn VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * Reset to VSS while the clock is low
 XR1 sp clk_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; small, to limit kickback into INP and INN
@@ -32,8 +32,14 @@ XR4 outn clk_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * latch on them loaded the side that would flip it less than the other
 * (its NMOS drain sits high), which made the comparator favour the opposite
 * of its last decision by more than 1 mV.
-XSETB set_b outp VDD VSS sg13g2_inv_1
-XRESETB reset_b outn VDD VSS sg13g2_inv_1
+* The inverters switch well above the pair's metastable point, so a pair that
+* hangs leaves both of them high and the latch holds its last decision. The
+* kit's inv_1 switched at the pair's common mode (0.54 V at ss), which drove
+* both latch inputs half-way and, at ss_cold, both outputs high.
+XSETBP set_b outp VDD VDD sg13_lv_pmos w=2u l=0.13u     ; strong pull-up, weak long pull-down: switches at
+XSETBN set_b outp VSS VSS sg13_lv_nmos w=0.3u l=1u      ; 0.54 V at ss_cold, 0.60 V at ss_hot, 0.69 V at tt, 0.87 V at ff_hot
+XRESETBP reset_b outn VDD VDD sg13_lv_pmos w=2u l=0.13u
+XRESETBN reset_b outn VSS VSS sg13_lv_nmos w=0.3u l=1u
 * PD_N on the third input holds Q low in power-down. With both inputs high at
 * power-up the two NANDs can sit at mid-rail and draw 90 uA at ff_hot.
 XQ Q set_b QB VDD VSS sg13g2_nand2_1
