@@ -26,12 +26,21 @@ PAIRS = {
     "res2_in": ("x2p", "x2n"),
     "sum": ("sump", "sumn"),
 }
-# bias currents: the drain current of each output device of the bias block
+# bias currents: the devices that set each block's operating point
 BIAS_DEVICES = {
-    "ib1": "xbias.xn1",
-    "ib2": "xbias.xn2",
-    "ib3": "xbias.xn3",
+    "ib1": ("xbias.xn1", "nmos"),
+    "ib2": ("xbias.xn2", "nmos"),
+    "ib3": ("xbias.xn3", "nmos"),
+    "vcm_tail": ("xbias.xp2", "pmos"),
+    "eldac": ("xeldac.xmout", "pmos"),
 }
+for block in ("res1", "res2"):
+    BIAS_DEVICES.update({
+        f"{block}_tail": (f"x{block}.xota.xmt", "pmos"),
+        f"{block}_out_p": (f"x{block}.xota.xm8", "pmos"),
+        f"{block}_out_n": (f"x{block}.xota.xm7", "pmos"),
+        f"{block}_cmfb": (f"x{block}.xota.xmct", "pmos"),
+    })
 
 
 def probe(node, prefix):
@@ -39,7 +48,8 @@ def probe(node, prefix):
 
 
 def current_probe(device, prefix):
-    return f"@n.{prefix}{device}.nsg13_lv_nmos[ids]"
+    path, kind = device
+    return f"@n.{prefix}{path}.nsg13_lv_{kind}[ids]"
 
 
 def probes(prefix):
@@ -72,7 +82,7 @@ def wake_deck(header, cells, vdd):
     control = [
         "save " + " ".join(names),
         f"tran 0.2n {stop:.4e} 0 1n uic",
-                "wrdata wake_wave.txt " + " ".join(names),
+        "wrdata wake_wave.txt " + " ".join(names),
     ]
     return wc.deck("* GLOBAND wake-up from power-down", body, control), names
 
@@ -95,7 +105,7 @@ def settled_deck(header, cells, vdd):
     control = [
         "save " + " ".join(names),
         f"tran 0.5n {SETTLED_RUN_S:.4e} 0 2n uic",
-                "wrdata settled_wave.txt " + " ".join(names),
+        "wrdata settled_wave.txt " + " ".join(names),
     ]
     return wc.deck("* GLOBAND enabled and settled", body, control), names
 

@@ -18,6 +18,9 @@ import resbench as rb  # noqa: E402
 import trim  # noqa: E402
 
 CELLS = ("res1", "res2")
+KIT_CELLS = rb.pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+VCM_LOADS_F = (0.0, 2e-12, 5e-12, 20e-12)
+VCM_LOAD_A = 2e-6
 
 
 def subcircuits(text):
@@ -130,6 +133,60 @@ def phase_margin(folder):
     return 180 - abs(np.degrees(angle)), crossing_hz, magnitude[0]
 
 
+def vcm_buffer_cell(text):
+    """Copy of the bias block, bias_vcm, with the VCM buffer's feedback gate on port FB."""
+    header, body = subcircuits(text)["bias"]
+    wired = []
+    for line in body:
+        code = line.split(";")[0].split()
+        if code and code[0].upper().startswith("XM") and len(code) > 3 and code[1] == code[2] == "VCM":
+            code[2] = "FB"
+            line = " ".join(code)
+            wired.append(line)
+        elif line.strip():
+            wired.append(line)
+    if not any(" FB " in f" {line} " for line in wired):
+        raise rb.SimulationError("bias: no device with gate and drain on VCM")
+    return "\n".join([f"{header.replace('bias', 'bias_vcm', 1)} FB"] + wired + [".ends"]) + "\n"
+
+
+def vcm_deck(header, extra, load_f, supply):
+    lines = [f"VCM buffer loop gain, {load_f * 1e12:g} pF", f".include {header}", f".include {KIT_CELLS}",
+             f".include {extra}",
+             f"VDD VDD 0 {supply}", f"VPD PD_N 0 {supply}", "IB 0 IBIAS 10u",
+             # each mirror output into the PMOS diode of its block, about 0.5 V below VDD
+             f"VB1 ib1 0 {supply - 0.5}", f"VB2 ib2 0 {supply - 0.5}", f"VB3 ib3 0 {supply - 0.5}",
+             f"IL VCM 0 {VCM_LOAD_A}",
+             "XBIAS VDD 0 IBIAS PD_N VCM ib1 ib2 ib3 FB bias_vcm",
+             "VCI FB VCM dc 0 ac 1", "ICI 0 FB dc 0 ac 0"]
+    if load_f > 0:
+        lines.append(f"CL VCM 0 {load_f}")
+    lines += [rb.OPTIONS, ".control", "set num_threads=1",
+              "ac dec 40 1e3 1e10", "let tv = -v(vcm)/v(fb)", "wrdata tv.txt tv",
+              "alter @vci[acmag]=0", "alter @ici[acmag]=1",
+              "ac dec 40 1e3 1e10", "let ia = -i(vci)", "let ti = -ia/(ia + 1)",
+              "wrdata ti.txt ti", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vcm_buffer_margin(header, netlist, folder, supply):
+    """Worst phase margin of the VCM buffer over its load, from none to the port table's 20 pF."""
+    extra = folder / "bias_vcm.spice"
+    extra.write_text(vcm_buffer_cell(Path(netlist).read_text()))
+    worst, cpu = np.inf, 0.0
+    for load in VCM_LOADS_F:
+        run_folder = folder / f"vcm_{load * 1e12:g}p"
+        run_folder.mkdir(exist_ok=True)
+        rb.write_spiceinit(run_folder)
+        output = rb.run(run_folder, "loop", vcm_deck(header, extra, load, supply))
+        cpu += rb.cpu_seconds(output)
+        margin, crossing, low = phase_margin(run_folder)
+        rb.log(f"VCM buffer at {load * 1e12:g} pF: {margin:.1f} deg at {crossing / 1e6:.1f} MHz, "
+               f"low-frequency gain {low:.1f}")
+        worst = min(worst, margin)
+    return worst, cpu
+
+
 def vds_margin(header, netlist, folder, cell, devices, code, qcode, supply):
     lines = [f"{cell} operating point", f".include {header}", f".include {netlist}"]
     lines += rb.fixture(cell, code, qcode, supply, drive=False)
@@ -182,6 +239,8 @@ def main():
         margin, seconds = vds_margin(header, netlist, folder, cell, devices, code, qcode, vdd)
         cpu += seconds
         figures[f"{cell}_min_vds_margin_v"] = margin
+    figures["vcm_pm_deg"], seconds = vcm_buffer_margin(header, netlist, folder, vdd)
+    cpu += seconds
     rb.log(f"ngspice time {cpu:.1f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
