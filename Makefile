@@ -10,9 +10,13 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.
 	$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 CONFIGS = $(filter-out %.limits.toml signoff/benches_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq seq-sim flow mapping tables test signoff pilot clean
+.PHONY: setup all seq seq-sim flow mapping tables layout test signoff pilot clean
 
 all: seq mapping tables
+
+# Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # sequencer: kit cells for the wake and pdown decks, Icarus image for d_cosim
 seq: $(SEQ)/seq_cells.spice $(SEQ)/seq_cosim.vvp
@@ -50,6 +54,10 @@ mapping: build/mapping.json
 build/mapping.json: scripts/mapping.py scripts/spectrum.py
 	mkdir -p build
 	$(PYTHON) scripts/mapping.py > $@
+
+# first resonator's capacitor arrays, drawn and checked with the kit's DRC deck
+layout:
+	$(MAKE) -C layout all drc
 
 test: all
 	$(PYTHON) -m pytest -q tests

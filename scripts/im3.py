@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import resbench as rb  # noqa: E402
 import trim  # noqa: E402
+import whole_circuit as wc  # noqa: E402
 
 TONES_HZ = (6.100e6, 6.125e6)
 PRODUCTS_HZ = (6.075e6, 6.150e6)
@@ -49,6 +50,9 @@ def two_tone_deck(header, netlist, code, qcode, supply, amplitudes):
                 f"VIN2 in VCM 0 sin(0 {-second:.6e} {TONES_HZ[1]})"]
     stop = SETTLE_S + RECORD_S
     lines += fixture
+    # the run finds no DC operating point, and the transient one leaves the trim midpoints far
+    # from where the macro holds them; their bias devices then add IM3 of their own
+    lines += wc.midpoint_conditions(Path(netlist).read_text(), "res1", code, supply, "xdut.")
     lines += [rb.OPTIONS, ".control", "set num_threads=1",
               "save v(outp) v(outn) i(vdd)",
               f"tran {STEP_S} {stop} 0 {STEP_S}",

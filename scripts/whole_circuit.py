@@ -1,6 +1,5 @@
 """Decks of the whole GLOBAND circuit for the loop, wake and pdown benches."""
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -57,41 +56,62 @@ def code_sources(codes, vdd):
     return lines
 
 
-def trim_initial_conditions(cells, codes, vdd, prefix):
-    """Start every trim unit's midpoints where months of power-up have left them.
+@dataclass
+class TrimUnit:
+    block: str
+    instance: str
+    bit: int
+    params: dict
 
-    An off unit's midpoints sit near VDD, held there by subthreshold NMOS of about a
-    gigaohm, so from a zero start they crawl for milliseconds and drag the switch junction
-    capacitance, hence the centre frequency, through the whole record. On units sit at VSS.
-    """
-    lines = ["* trim unit midpoints, settled"]
-    block = None
+
+def trim_units(cells, block):
+    """Every centre-trim unit of a resonator in a netlist: its instance, bit and parameters."""
+    units = []
+    inside = False
     for line in cells.replace("\n+", " ").splitlines():
-        fields = line.split()
+        fields = line.split(";")[0].split()
         if not fields:
             continue
-        if fields[0].lower() == ".subckt" and fields[1] in ("res1", "res2"):
-            block = fields[1]
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == block
             continue
         if fields[0].lower() == ".ends":
-            block = None
+            inside = False
             continue
-        model = next((f for f in fields[1:] if f.endswith("_tbit")), None)
-        if block is None or model is None or not fields[0].upper().startswith("X"):
+        if not inside or not fields[0].upper().startswith("X") or not any(f.endswith("_tbit") for f in fields[1:]):
             continue
         bit = re.fullmatch(r"T(\d)", fields[3])
         if bit is None:
             raise ValueError(f"{block}: trim unit {fields[0]} has no T pin at its 'on' port")
-        code = codes.trim1 if block == "res1" else codes.trim2
-        level = 0 if (code >> int(bit.group(1))) & 1 else vdd
-        for node in ("a", "b"):
-            lines.append(f".ic v({prefix}x{block}.{fields[0].lower()}.{node})={level}")
-    if len(lines) == 1:
-        raise ValueError("no trim units found in the resonators")
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        units.append(TrimUnit(block, fields[0].lower(), int(bit.group(1)), params))
+    if not units:
+        raise ValueError(f"no trim units found in {block}")
+    return units
+
+
+def midpoint_conditions(cells, block, code, vdd, path):
+    """.ic lines that start a resonator's trim midpoints where months of power-up have left them.
+
+    An off unit's midpoints sit near VDD, held there by subthreshold NMOS of about a
+    gigaohm, so from any other start they crawl for milliseconds and drag the switch junction
+    capacitance, hence the centre frequency, through the whole record. On units sit at VSS.
+    """
+    lines = []
+    for unit in trim_units(cells, block):
+        level = 0 if (code >> unit.bit) & 1 else vdd
+        lines += [f".ic v({path}{unit.instance}.{node})={level}" for node in ("a", "b")]
     return lines
 
 
-def stimulus(vdd, tone_hz, dbfs, ibias_on=True, en=True, stop_s=None):
+def trim_initial_conditions(cells, codes, vdd, prefix):
+    """Settled trim midpoints of both resonators in the whole circuit."""
+    return (["* trim unit midpoints, settled"]
+            + midpoint_conditions(cells, "res1", codes.trim1, vdd, f"{prefix}xres1.")
+            + midpoint_conditions(cells, "res2", codes.trim2, vdd, f"{prefix}xres2."))
+
+
+def stimulus(vdd, tone_hz, dbfs, ibias_on=True, en=True):
     """Supply, clock, enable, IF, reference, bias current and the radio's loads."""
     amplitude = FULL_SCALE_V * 10 ** (dbfs / 20) if dbfs is not None else 0.0
     fall0 = PERIOD / 2 + EDGE_S / 2
@@ -181,12 +201,6 @@ def average(times, values, start, stop):
     return np.trapezoid(values[inside], times[inside]) / (times[inside][-1] - times[inside][0])
 
 
-def dbfs_amplitude(dbfs):
-    return FULL_SCALE_V * 10 ** (dbfs / 20)
-
-
 def clocks_to_seconds(clocks):
     return edge_time(clocks + 1) + PERIOD / 4
 
-
-assert math.isclose(edge_time(1), 2 * PERIOD)

@@ -52,8 +52,11 @@ def test_inverted_bitstream_keeps_level_and_flips_phase():
 
 
 def test_sndr_of_the_ideal_prototype():
-    sndr, _ = spectrum.sndr_db(bits_of(0.5, clocks=2 ** 15 + 32), TONE)
-    assert 71 < sndr < 80
+    # One 2^15-clock record reads anywhere from 72 to 77 dB with the tone's phase, so we hold
+    # the mean over 16 phases to the prototype's 75.4 dB. Twice the noise power reads 72.4.
+    readings = [spectrum.sndr_db(bits_of(0.5, clocks=2 ** 15 + 32, phase=2 * np.pi * k / 16), TONE)[0]
+                for k in range(16)]
+    assert np.mean(readings) == pytest.approx(75.4, abs=0.5)
 
 
 def test_sndr_falls_with_level():

@@ -81,7 +81,7 @@ The whole `signoff run` took 56 minutes of wall time on eight cores.
 Set-up and the main run (the sign-off of every configuration in `signoff/`):
 
 ```
-make all && make signoff
+make setup && make all && make signoff
 ```
 
 Tests:
