@@ -140,3 +140,36 @@ milliseconds after the supply comes up and long before the first burst. The whol
 decks now start those midpoints at VDD, and on-unit midpoints at VSS, with ``.ic``. The
 next run, which also had the reworked resonators, read 63.7 dB (``loop`` bench, tt), so
 the share of each change in the gain was not measured apart.
+
+Resonators trimmed without the loop's loads
+-------------------------------------------
+
+The first trim fixture drove each resonator with the DAC resistors tied straight to VCM,
+left out the quad switches and the wire loads at M and X, and ended R12 at VCM. Fitted from
+the whole-circuit run at tt, both resonators sat 0.15 to 0.19% low inside the loop with
+negative damping (Q of -229 and -116), where the fixture read +0.03% and Q above 2,000. The
+fixture is now built from the design netlists themselves. It copies the core's wire
+capacitors on the resonator's nets and follows each neighbour in from the shared ports, so
+the quads (switches held in one state, REFP and REFN at VCM), the direct path's summing
+resistors and the next resonator's input resistor are the ones in the circuit. With it the
+in-loop centres at tt are -0.08% and -0.06% (312-clock ``loop`` run, tt). A gap of 0.07 to
+0.14% between the fixture and the loop is still there at every corner, and its cause is not
+found. An ideal bias current 5% high moves both centres by +0.13%, the comparator's input
+load moves them by nothing, and the real bias block in the fixture brings the Q close to the
+in-loop Q but moves the centres the wrong way. The untested suspects are the signal level
+through the amplifier and R12's coupling back from the second resonator.
+
+Comparator latch driven half-way at the slow corners
+----------------------------------------------------
+
+The whole-circuit run at ss_hot stopped with "timestep too small" 108 us in, about 1 ns
+after a sampling edge. At ss the StrongARM outputs rise together and split near 0.53 V,
+which is where the kit's inv_1 between them and the NAND latch switches. With the two
+outputs tied in a diagnostic copy, both inverters sat at 0.62 V at ss_hot, and at ss_cold
+both latch outputs went high. We widened the latch NMOS pair to 3 um, which lowers the
+balance point to 0.48 to 0.53 V, and replaced each inverter with a 2 um PMOS over a
+0.3/1 um NMOS that switches between 0.54 V (ss_cold) and 0.87 V (ff_hot). A pair that
+hangs now leaves the latch holding its last decision. The ss_hot loop then ran through
+(66.2 dB) and so did tt (62.1 dB). Note that the time step can still collapse during a
+clean decision. It happened once at tt with a stacked-NMOS inverter, and twice with the old
+comparator during the in-place trim work, so two runs that finish are evidence, not proof.

@@ -149,3 +149,131 @@ each resonator, so the row is still missed by 8.5 dB. ss_cold and ff_hot were no
 The remaining gap points at the low loop gain at resonance. We expect that
 closing it needs more first-stage gain at 6 MHz than the phase margin allows with this OTA,
 but that was not tried.
+
+OTA rework for headroom and IM3
+-------------------------------
+
+The review measured -51.5 dBc at tt and -44.8 dBc at ff_hot, with the load cascode XMC1
+in triode at ff_hot. A reworked OTA keeps the PMOS input pair, folds the first stage and
+turns the output stage over. It is not in ``design/`` yet, because IM3 still misses the
+-64 dBc aimed at and the whole-circuit benches have not run on it. Its netlists were kept
+beside the runs below. The changes against the landed OTA:
+
+===========================  ============================  ================================
+Item                         Before                        Now
+===========================  ============================  ================================
+First stage                  pair into NMOS cascoded load  pair into fold sinks, NMOS
+                                                           cascodes XMC1/2, PMOS loads
+                                                           XMPL1/2 (80 uA)
+Output devices XM5/XM6       NMOS 48/0.3 um, 410 uA        PMOS 150/0.2 um (res1),
+                                                           100/0.2 um (res2)
+Output sinks XM7/XM8         PMOS sources, gate at IB      NMOS 2.5/0.5 um, m=72 (res1,
+                                                           720 uA) and m=48 (res2, 480 uA),
+                                                           gate fed from an/ap through Cx
+Cascode bias                 NMOS diode 0.8/2 um           replica of XMC1 on 24 kOhm, fold
+                                                           nodes near 0.3 V at every corner
+Q trim LSB                   223 kOhm, 1/Q step 0.001      74.8 kOhm, 1/Q step about 0.004
+Rx (res1, res2)              40.59, 37.28 um               39.33, 36.45 um
+OTA supply current at tt     1.05 mA                       1.88 mA (res1), 1.47 mA (res2)
+===========================  ============================  ================================
+
+In the reworked OTA the new current-setting devices are XMPL1/2 (first-stage loads), XMPO with the diode XMNO
+(output sink bias) and the replica XMNC with XRNC. XM7/XM8 are now NMOS, so a bench that
+reads their current must probe them as NMOS devices.
+
+The output devices are PMOS because under a 0.3 V common mode only a PMOS keeps hundreds of
+millivolts across it at the output troughs, and the NMOS sinks, whose gate is not the
+signal path at DC, keep 0.1 V or more above Vdsat. The first stage then has to sit a PMOS
+Vgs below VDD, which is why it is folded. Each sink also takes the first-stage signal
+through Cx (1.5 pF in res1, 1 pF in res2) and a 300 kOhm bias feed, so the stage pushes and
+pulls. At the resonance the network draws about 170 uA peak from each output with two
+200 mVpp tones, which is a third of the class-A bias, and the push-pull halves the swing
+that each device sees.
+
+Runs r* are ``signoff sim build/ota/<config>.toml BENCH --corner C --out build/ota/<run> -j 1``
+on private copies, q* are the IM3 bench with 40 us of settling and 40 us of record
+(``build/ota/quick_im3.py``), and d* are two-tone runs at fixed codes with the same
+timing (``build/ota/diag.py``), IM3 in dBc. PM is DM/CM phase margin in degrees for
+res1 and res2, Vds is the smallest Vds - Vdsat.
+
+====  ===========================================  ====================================================
+Run   Change                                       Result (tt unless named)
+====  ===========================================  ====================================================
+r00   previous design, fixture with loop loads     PM 56.7/59.2, 57.3/59.1, Vds 0.023 V, Q codes 12, 15
+r01   folded first stage, PMOS output 150/0.3 um   PM 45.6/45.1, 48.0/46.3, Vds 0.153 V, Q code 13
+q01   as r01                                       stopped, Q code 15 left Q near -60000
+r02   cascodes 80 uA, Q LSB 2.3x, Rx -1%           PM 46.4/49.3, 47.7/49.4, Q codes 9, 10
+q02   as r02                                       -54.3
+r03   XM5 at 100/0.2 um                            PM 46.5/50.8, 47.3/50.9, DM crossing 327 MHz
+r04   cascodes 130 uA                              PM 47.4/51.0, 48.8/51.3
+r05   XMLF at L = 0.5 um, XMC1 at L = 0.3 um       PM 52.0/52.7, 53.0/52.9, Vds 0.121 V
+q05   as r05                                       -54.5
+d01   r05 with a linear OTA in its place           -67.0
+d02   d01 with ideal trim switches                 -115.2
+d03   d01 with trim bias devices as 100 GOhm       -97.3
+d04   r05 with trim bias devices as 100 GOhm       -57.1
+d05   r05, trim midpoints started settled (.ic)    -57.0
+r06   class AB through Cx 1 pF                     PM 59.9/56.1, 60.9/56.0
+d06   as r06, midpoints settled                    -64.8
+r07   as r06, ff_hot                               PM 60.8/51.1, 61.3/51.0, Vds 0.126 V
+r08   as r06, ss_hot                               PM 67.0/55.2, 67.7/55.2, Vds -0.018 V at XMC1,
+                                                   Q codes 0, 0
+r09   res1 output 1.5x, replica cascode bias,      ss_hot PM 68.9/56.3, 64.5/54.1, Vds 0.053 V,
+      cascodes 80 uA, XMLF at L = 1 um             Q codes 0, 1; ff_hot PM 62.3/53.6, 57.2/50.8,
+                                                   Vds 0.091 V, Q codes 6, 9
+r10   as r09, trim                                 Q codes tt 6, 8, ss_cold 8, 11
+r11   Q LSB 1.3x, Rx -2.2% (res1), -1.4% (res2)    ss_hot Q codes 5, 4 (Q 202, 508); ss_cold 12,
+                                                   12 (Q 449, 1087)
+====  ===========================================  ====================================================
+
+Runs d01 to d05 found a second source of IM3 that has nothing to do with the OTA. The
+resonator benches find no DC operating point and fall back to a transient one, which
+leaves the midpoints of the trim units that are off well below VDD (0.92 V for the MSB at
+tt). Their bias devices then still carry nanoamperes, and a subthreshold conductance of
+that size, modulated by the signal, gives -67 dBc with a linear OTA. In the macro the
+midpoints settle long before a burst, and a run that starts them settled (d05) reads the
+same as one without the bias devices (d04). The IM3 bench should start them as the
+whole-circuit decks do, with .ic at VDD (off) and VSS (on).
+
+Run r05 also showed that the class-A output stage alone stays near -57 dBc, because the
+network's current at the resonance is a large share of its bias. Moving XMLF to L = 0.5 um
+made the fold current depend on the fold node voltage, so the output common mode spread
+from 0.22 V (ss_cold) to 0.47 V (ff_hot); r09 went back to L = 1 um and set the fold nodes
+with a replica of the cascode on a resistor, which held them at 0.30 V +- 0.01 V.
+
+The design with the r11 Q trim was then run at every corner. IM3 is given twice: from the
+IM3 bench as it stands, and from a run with the trim midpoints started settled (d*, 40 us
+of settling and 40 us of record, Q code 15). Codes are centre/Q code at 1.2 V, Q is at the
+corner's supply, and the Q-code margin is the distance to the nearer end of the Q trim.
+
+========================  ==============  ==============  ==============  ==============
+Figure                    tt              ss_cold         ss_hot          ff_hot
+========================  ==============  ==============  ==============  ==============
+IM3, bench (dBc)          -59.66          not run         not run         not run
+IM3, settled (dBc)        -60.9           -58.8           -59.6           -62.4
+PM res1 DM/CM (deg)       64.6/57.6       64.6/60.0       70.1/57.0       63.7/54.1
+PM res2 DM/CM (deg)       59.3/55.0       59.6/57.8       65.6/54.5       58.2/51.0
+Vds margin res1, res2     0.120, 0.121    0.073, 0.077    0.053, 0.056    0.091, 0.091
+Codes res1                212/10          58/12           40/5            416/10
+Codes res2                223/10          67/12           50/4            430/10
+Q res1, res2              2486, -1222     449, 1087       202, 508        1119, -559
+Q-code margin res1, res2  5, 5            3, 3            5, 4            5, 5
+Centre error res1, res2   0.024, 0.008 %  0.090, 0.088 %  0.091, 0.074 %  0.102, 0.047 %
+Recovery from VDD (us)    0.12, 0.10      0.43, 0.13      1.50, 0.04      0.35, 0.26
+========================  ==============  ==============  ==============  ==============
+
+Runs: f_im3_tt, f_diag_C, f_stab_C, f_trim_tt, r11_trim_ss_cold (``r11_trim_sscold``),
+r11_trim_ss_hot (``r11_trim_sshot``), f_trim_ff_hot and f_start_C under build/ota/. The
+supply current at tt is 1.875 mA for res1 and 1.379 mA for res2 (f_im3_tt).
+
+IM3 misses the -64 dBc target by 1.6 to 5.2 dB with settled midpoints, and the bench reads
+1.2 dB worse again at tt. The ss_cold run set its tones 8% above 100 mV peak, which costs
+about 1.3 dB there. The output devices now stay clear of triode at every corner, and which
+part of the remaining IM3 comes from the class-AB stage and which from the first stage was
+not separated. The Q trim covers the four corners with three codes or more to spare at each
+end, and every OTA device stays at least 53 mV out of triode. Recovery from both outputs at
+VDD is from a first version of ``bench/startup.py`` that pushed 3 mA into each output. The
+bench now ties both outputs to VDD through bench switches, which the landed OTA's output
+stage cannot fight. So forced, both the landed and the reworked OTA stay latched near
+1.03 to 1.07 V at ss_cold and ss_hot and recover at tt and ff_hot (``startup`` bench, runs
+start_C and ota_start_C under build/me).
