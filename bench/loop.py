@@ -134,8 +134,8 @@ def main(argv=None):
     if args.clocks < WAKE + SETTLE + RECORD:
         print(f"pilot_clocks = {args.clocks}")
         print(f"pilot_cpu_s = {run.cpu_s:.1f}")
-        print(f"loop.timepoints_per_clock = {load['timepoints']:.1f}")
-        print(f"loop.iterations_per_clock = {load['iterations']:.1f}")
+        print(f"timepoints_per_clock = {load['timepoints']:.1f}")
+        print(f"iterations_per_clock = {load['iterations']:.1f}")
         if args.clocks - first >= FIT_CLOCKS:
             report_resonators(wave, vdd, first, args.clocks - first, found, folder)
         return 0
@@ -162,8 +162,8 @@ def main(argv=None):
     print(f"qtrim1_code = {codes.qtrim1}")
     print(f"qtrim2_code = {codes.qtrim2}")
     report_resonators(wave, vdd, first, RECORD, found, folder)
-    print(f"loop.timepoints_per_clock = {load['timepoints']:.1f}")
-    print(f"loop.iterations_per_clock = {load['iterations']:.1f}")
+    print(f"timepoints_per_clock = {load['timepoints']:.1f}")
+    print(f"iterations_per_clock = {load['iterations']:.1f}")
     print(f"cpu_s = {run.cpu_s:.1f}")
     return 0
 

@@ -21,6 +21,7 @@ import whole_circuit as wc  # noqa: E402
 TONES_HZ = (6.100e6, 6.125e6)
 PRODUCTS_HZ = (6.075e6, 6.150e6)
 OUTPUT_VPP = 0.2
+TONE_TOLERANCE = 0.2
 Q_CODE = 15
 SETTLE_S = 80e-6
 RECORD_S = 80e-6
@@ -100,6 +101,10 @@ def main():
     products = [tone_level(time, signal, frequency) for frequency in PRODUCTS_HZ]
     rb.log(f"res1 code {code}, Q code {Q_CODE}: tones {tones[0] * 1e3:.1f} and {tones[1] * 1e3:.1f} mV peak, "
            f"products {products[0] * 1e6:.2f} and {products[1] * 1e6:.2f} uV peak")
+    # a tone far from its level means the resonator was not where the AC run found it
+    if any(abs(2 * tone / OUTPUT_VPP - 1) > TONE_TOLERANCE for tone in tones):
+        raise rb.SimulationError(f"tones of {2 * tones[0] * 1e3:.1f} and {2 * tones[1] * 1e3:.1f} mVpp, "
+                                 f"where {OUTPUT_VPP * 1e3:g} mVpp was set (res1 draws {idd * 1e6:.0f} uA)")
     im3 = 20 * np.log10(max(products) / min(tones))
     res2_idd, seconds = idle_current(header, netlist, folder, "res2", 256, 8, vdd)
     cpu += seconds
