@@ -173,3 +173,26 @@ hangs now leaves the latch holding its last decision. The ss_hot loop then ran t
 (66.2 dB) and so did tt (62.1 dB). Note that the time step can still collapse during a
 clean decision. It happened once at tt with a stacked-NMOS inverter, and twice with the old
 comparator during the in-place trim work, so two runs that finish are evidence, not proof.
+
+IM3 bench passed a resonator that was not running
+-------------------------------------------------
+
+With the trim midpoints started settled, the two-tone run at ss_cold started the first OTA
+in its second state (both outputs near VDD, 213 uA against 1.02 mA in normal operation).
+The tones came out at 0.1 mVpp instead of 200 mVpp, and the bench printed -126.7 dBc, which
+meets the row. The bench now fails a run whose tones are more than 20% away from the level
+that the AC run set. The same second state is what the ``startup`` bench finds at ss_cold
+and ss_hot, so it is the OTA's fault to mend, and the IM3 row at ss_cold stays without a
+figure until then.
+
+OTA holds a second state at the slow corners
+--------------------------------------------
+
+The tail bleeders of the OTA (XMAL1 and XMAL2, gates at VCM) were added so that a first
+stage pushed up with both outputs at VDD comes back. With both outputs tied to VDD through
+bench switches and released, the OTA returns to its operating point at tt and ff_hot within
+0.05 us, but at ss_cold and ss_hot it stays with its outputs near 1.07 V (``startup``
+bench). At 1.08 V the bleeders cannot pull the first stage's outputs down far enough to turn
+the output devices back on. A first version of the bench pushed 3 mA into each output, which
+the output devices sank, so it never reached the second state at all. The reworked OTA in
+the resonator attempts has the same fault. Not mended yet.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They read the
 specification and the plan, worked concrete cases by hand and with small numpy models,
-and ran no circuit simulation. A second reading of the plan later added cases R1 to R4.
+and ran no circuit simulation. A second reading of the plan later added cases R1 to R4,
+and the review of the first cut added cases 10 to 19, which are measured.
 Each row below gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and its status. Figures name the run that made them.
 
@@ -108,7 +109,8 @@ test or run that covers it, and its status. Figures name the run that made them.
        the layout fault in it, and whole-circuit benches on the netlist extracted in the
        same run.
      - ``signoff/res1.toml``, once the layout is drawn.
-     - not built yet, listed in ``signoff/pending``
+     - not built yet. The capacitor arrays are drawn and DRC clean, the rest of res1 is not,
+       listed in ``signoff/pending``
    * - R2
      - The IF lies in the second Nyquist zone, so the bitstream's spectrum is inverted. A
        radio that mixes with 1, -j, -1, j decodes 6.010 MHz at -10 kHz, and every row
@@ -136,3 +138,116 @@ test or run that covers it, and its status. Figures name the run that made them.
        benches load VCM with 20 pF, and the IF and reference sources follow the VCM pin.
      - ``wake`` and ``loop`` benches.
      - fixed. VCM loaded with 20 pF and 2 uA in every whole-circuit bench
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run whole on a fresh clone and its recorded runs were read. A fresh
+reader then went through the plan for the corners and model work against the budgets (rows
+15 to 19). Figures in the status column name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 10
+     - The trim fixture lacks the loop's loads at M and X and terminates R12 at VCM. Fitted
+       from the tt loop run, res1 sits 0.15% low with Q of -229 and res2 0.19% low with Q
+       of -116, where the trim bench reads +0.03% and Q above 2,000. A discrete-time loop
+       with those poles loses about 13 dB.
+     - serious
+     - Trim searched in a fixture that carries the loop's own loads.
+     - ``loop`` bench prints each resonator's in-loop centre and Q, fitted from its own run.
+     - fixed in the bench, open in part. The fixture is built from the design
+       netlists. In-loop centres from the CI run: -0.070 and -0.051% at tt, -0.140
+       and -0.256% at ss_cold, -0.101 and -0.223% at ss_hot, -0.047 and -0.045% at ff_hot
+       (``loop``), so the second resonator misses 0.15% at ss_cold and ss_hot. The fixture still reads 0.07 to 0.14% above the loop, cause
+       not found (design failures). Listed
+   * - 11
+     - IM3 of res1 is -51.5 dBc at tt and -44.8 at ff_hot, set by the NMOS devices' headroom
+       under a 0.3 V common mode. The first stage's load cascode is 93 mV in triode at ff_hot.
+     - serious
+     - Low-Vdsat, longer output devices and a first stage whose loads fit under the output
+       device's Vgs, up to 5.6 mW for the macro.
+     - ``im3`` at every corner, ``stability`` bench's smallest Vds - Vdsat at every corner.
+     - open. A reworked OTA (folded first stage, PMOS output devices) reaches -60.9 dBc at
+       tt and -58.8 to -62.4 at the other corners with settled trim midpoints, and is not
+       adopted yet (resonator attempts). Listed
+   * - 12
+     - The Q trim spans 1/Q of -0.009 to +0.006, but the OTA's own damping at ss_hot needs
+       -0.019, so both trims run out. Separately, the ss_hot transient stops at 108.25 us in
+       the comparator's metastable resolution.
+     - serious
+     - Q range and OTA spread matched with two codes left at each end. The comparator's latch
+       inputs switch only on a resolved decision, so a pair that hangs leaves the last one held.
+     - ``trim`` bench's Q-code margin at every corner, ``cmp`` deck, ``loop`` at ss_hot.
+     - comparator fixed: the ss_hot loop runs through (66.2 dB at ss_hot, ``loop``), and the ``cmp`` deck
+       resolves 1 uV and an exact 0 within 3.0 ns at every corner. Q trim open: margin
+       the Q codes sit at an end at ss_hot (both) and at tt and ss_cold
+       (second resonator), ``trim``. Listed
+   * - 13
+     - The loop bench takes 51 to 71 CPU-minutes a corner and the whole CI 56 to 83.5 minutes,
+       with the model, extraction and mismatch still to come.
+     - serious
+     - Loop bench at most 45 CPU-minutes, CI at most 75 minutes on eight cores.
+     - README records the loop profile and CI time.
+     - open in part. xtrtol takes the loop to 116 time points and 470 iterations a clock
+       with the same in-loop fit (312-clock runs with and without it at tt). The
+       loop bench still takes 66 to 78 minutes a corner with every core busy and the CI run
+       87 minutes, listed
+   * - 14
+     - The wake bench's bias figure reads only the mirror outputs that the IBIAS pin sets at
+       once, so a slow internal bias passes.
+     - moderate
+     - Bias figure over each block's operating currents.
+     - ``wake`` at every corner.
+     - fixed. The ``wake`` bench reads each OTA's tail, output and CMFB currents, the VCM
+       buffer's tail and the direct path's current. The StrongARM draws no static current,
+       so the comparator has none to read. Worst 0.51% at ss_cold, the second OTA's output stage (``wake``)
+   * - 15
+     - The extraction is flat, with nets renamed and devices renumbered, so benches that look
+       up res1's subcircuits by name find nothing and the whole-circuit decks start res1's trim
+       midpoints at 0 V with no error.
+     - serious
+     - Every bench that looks inside res1 reads the extraction by net names and connectivity
+       before the layout key goes in, with a pytest on a ``signoff extract`` netlist.
+     - each bench at one corner on the extraction
+     - not built yet. No extraction exists, because res1 is not drawn whole
+   * - 16
+     - A model bench that searches the trim in place and runs two-tone transients needs 7.5 to
+       11 CPU-minutes a run, and it runs 14 times a CI.
+     - serious
+     - Cubic term from a .dc sweep, in-place search at most 2 CPU-minutes a resonator, model
+       bench at most 5 CPU-minutes.
+     - model bench's cpu_s at every corner
+     - not built yet. The in-place search takes 47 to 62 CPU-seconds a resonator
+       (``trim`` and ``loop`` benches, tt and ss_cold); the model bench does not exist
+   * - 17
+     - With about 42 in-place searches and the loop bench also running the model's extraction,
+       CI reaches 74 to 88 minutes.
+     - serious
+     - The loop bench runs only the linear part of the extraction, and the README keeps a
+       table of each bench's CPU time.
+     - README's CPU table from the last whole run
+     - not built yet, with the model
+   * - 18
+     - The corners work run strictly in series does not fit one session.
+     - serious
+     - The passive arrays of res1 drawn from the start, the OTA placed once its rows hold.
+     - none beyond the final CI
+     - in progress. The capacitor arrays are drawn and DRC clean (``make layout``)
+   * - 19
+     - Codes are searched at 1.2 V and the centre moves about 0.1% at 1.08 V, so an in-loop
+       0.1% at every corner cannot hold.
+     - serious
+     - 0.1% at tt and 0.15% elsewhere, and the trim bench prints the supply shift.
+     - ``trim`` bench's shift at every corner
+     - measured. The ``trim`` bench prints the shift, -0.086 and -0.093%
+       at ss_cold, -0.085 and -0.089% at ss_hot, +0.037 and +0.040% at ff_hot. The in-loop
+       limit is 0.15% away from tt for that reason

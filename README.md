@@ -24,57 +24,88 @@ half a clock and is taken up by a direct path into the quantizer.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/globand.toml` on 2026-12-20, on
-the schematics with estimated wire loads (no block is drawn yet), at the corner named.
-tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and
-85 C. The real-number model does not exist yet, so no model figure is given.
+Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-20 (its `signoff run
+signoff/globand.toml`, 87 minutes of wall time on eight cores), on the schematics with
+estimated wire loads, at the corner named. tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C,
+ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number model does not exist yet, so
+no model figure is given. Every open item, with its reason, is in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 60.1 | 58.9 | no value (1) | 63.1 | schematic, `loop` |
-| Tone gain over 128 clocks (not yet compared with the model) | | 0.28 dB | 0.20 dB | no value (1) | -0.03 dB | schematic, `loop` |
-| Closest approach of a resonator output to a rail | at least 0.15 V | 0.27 | 0.26 | no value (1) | 0.23 | schematic, `loop` |
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 62.1 | 68.4 | 66.2 | 60.4 | schematic, `loop` |
+| Tone gain over 128 clocks (not yet compared with the model) | | 0.09 dB | 0.08 dB | -0.32 dB | 0.00 dB | schematic, `loop` |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.29 | 0.26 | 0.30 | 0.25 | schematic, `loop` |
 | Power while converting | at most 7 mW | 2.63 | | | | schematic, `loop` |
-| First resonator centre after trim | within 0.3% | 0.027 | 0.146 | 0.121 | 0.047 | schematic, `trim` (2) |
-| Second resonator centre after trim | within 0.3% | 0.031 | 0.085 | 0.062 | 0.043 | schematic, `trim` |
-| Q after trim, first and second resonator | abs at least 200 (budget) | -16500, -2700 | 667, 751 | 95, 88 (3) | 2140, 5010 | schematic, `trim` |
-| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -51.5 | -53.7 | -51.0 | -44.8 | schematic, `im3` (2) |
-| Phase margin, differential loops (first, second) | at least 45 deg | 57.2, 58.9 | 59.0, 60.6 | 64.6, 66.3 | 54.7, 57.0 | schematic, `stability` |
-| Phase margin, common-mode loops (first, second) | at least 45 deg | 59.6, 60.3 | 62.4, 62.8 | 58.9, 59.4 | 56.1, 57.3 | schematic, `stability` |
-| Supply current powered down, IBIAS off | at most 5 uA | | | | 2.70 | schematic, `pdown` |
+| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.070 | -0.140 | -0.101 | -0.047 | schematic, `loop` |
+| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.051 | -0.256 | -0.223 | -0.045 | schematic, `loop` |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | -644, -279 | -881, -267 | 154, 293 | 3870, 657 | schematic, `loop` |
+| First resonator centre after trim, in the fixture | within 0.3% | 0.012 | 0.054 | 0.035 | 0.017 | schematic, `trim` (1) |
+| Second resonator centre after trim, in the fixture | within 0.3% | 0.045 | 0.139 | 0.112 | 0.072 | schematic, `trim` |
+| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.086, -0.093 | -0.085, -0.089 | +0.037, +0.040 | schematic, `trim` (%) |
+| Q codes left at the nearer end (first, second) | at least 2 | 3, 0 | 3, 0 | 0, 0 | 3, 7 | schematic, `trim` |
+| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -48.7 | no value (2) | -49.3 | -45.0 | schematic, `im3` (1) |
+| Phase margin, differential loops (first, second) | at least 45 deg | 56.7, 57.3 | 58.5, 59.1 | 64.1, 64.6 | 54.2, 55.0 | schematic, `stability` |
+| Phase margin, common-mode loops (first, second) | at least 45 deg | 59.2, 59.1 | 62.1, 62.1 | 58.5, 58.4 | 55.7, 55.5 | schematic, `stability` |
+| Phase margin of the VCM buffer, 0 to 20 pF | at least 45 deg | 81.7 | 78.3 | 80.4 | 81.9 | schematic, `stability` |
+| Smallest Vds - Vdsat in each OTA (first, second) | at least 0 V | 0.023, 0.023 | 0.018, 0.018 | 0.004, 0.004 | -0.093, -0.093 | schematic, `stability` |
+| OTA back at its operating point after both outputs at VDD | at most 2 us | 0.04, 0.04 | latched (3) | latched (3) | 0.04, 0.04 | schematic, `startup` |
+| Comparator decision valid, inputs of 1 mV down to 0 | at most 20 ns | 1.50 | 3.04 | 2.48 | 1.06 | schematic, `cmp` |
+| Supply current powered down, IBIAS off | at most 5 uA | | | | 2.71 | schematic, `pdown` |
 | Common-mode error 2 us after enable | at most 10 mV | 7.4 | 2.8 | 7.6 | 12.5 | schematic, `wake` |
-| Bias current error 2 us after enable | at most 2% | 0.000 | 0.000 | 0.000 | 0.000 | schematic, `wake` |
+| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.12 | 0.51 | 0.27 | 0.18 | schematic, `wake` |
 | READY after enable | 24 clocks | 24 | 24 | 24 | 24 | schematic, `wake` |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus, `seq` |
 | Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
 
-(1) At ss_hot the whole-circuit transient stops with "timestep too small" 108 us into the
-record, so the loop bench gives no figure there. (2) The specification judges these rows
-on the first resonator's extracted layout, which is not drawn yet; the figures are from
-its schematic. (3) At ss_hot both Q trims sit at code 0 and cannot reach the budget's
-abs(Q) of 200. Every open item, with its reason, is in `signoff/pending`.
+(1) The specification judges these rows on the first resonator's extracted layout, which is
+not drawn whole yet, so the figures are from its schematic. (2) At ss_cold the two-tone run
+started the OTA in its second state and its tones came out at 0.1 mVpp, so the bench gives
+no figure (it printed -126.7 dBc in this run, before it learnt to refuse such a run). (3) The
+OTA stays with both outputs near 1.07 V (doc/design_failures.rst).
 
-The pdown figure at ff_hot splits into 0.72 uA of logic and 1.98 uA of analog current.
-The comparator, DAC, direct-path and bias blocks also have their own decks (`cmp`,
-`rfdac`, `eldac`, `bias`), which no row uses. They were run once at tt while designing:
-the comparator resolves 1 mV in 0.85 ns (1.69 ns at ss_cold), each DAC path's pulse
-amplitude is within 0.01% of V_REF/R, the direct path steps the summing node by
--27.3 mV, and VCM is 0.300 V.
+The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
+quads with their switches held in one state, the wire loads of the core, the direct path's
+summing resistors and the next resonator's input resistor, all read from the design
+netlists. Each loop run then fits both resonators' centre and Q from its own record (the
+outputs sampled at the clock edges against the decisions and the tone, `scripts/inloop_fit.py`).
+Inside the loop both resonators still sit 0.07 to 0.14% below what the fixture reads at the
+same codes, and the cause has not been found.
 
-CPU time of each bench at tt, one ngspice thread:
+The pdown figure at ff_hot splits into 0.72 uA of logic and 1.99 uA of analog current. The
+comparator deck (`cmp`) runs five comparators side by side with inputs of 1 mV, 100 uV,
+10 uV, 1 uV and 0 after either previous decision. At every corner each one gives valid
+levels well before the retiming edge, and at the crossings fast and hot at 1.08 V and slow
+and cold at 1.32 V it resolves within 1.6 ns (runs while designing). The DAC, direct-path
+and bias decks (`rfdac`, `eldac`, `bias`) have no row, so CI does not run them. They were
+run once at tt while designing: each DAC path's pulse amplitude is within 0.01% of V_REF/R,
+the direct path steps the summing node by -27.3 mV, and VCM is 0.300 V.
 
-| Bench | CPU time |
+The loop deck runs with `set xtrtol=7`, because the co-simulated sequencer makes ngspice
+force trtol to 1. Over 312 clocks at tt it took 119 time points and 478 Newton iterations a
+clock with it, against 175 and 748 without, and the fitted centres and Q agreed with the run
+without it to 0.004% and 3% (1326 against 1848 CPU-seconds on a loaded machine, runs
+`loop_tt_short_xtrtol` and `loop_tt_short` of `bench/loop.py --clocks 312`). The decisions
+part after about a hundred clocks, as two runs of a 1-bit loop do.
+
+CPU time of each bench in the run above, one ngspice thread, with every core busy:
+
+| Bench | Time a corner |
 |---|---|
-| 16-clock pilot of the whole-circuit deck (`make pilot`) | 44 s |
-| `loop`, 1080 clocks with the trim search | 51 min |
-| `wake` (settled run and wake-up run) | 5.3 min |
-| `pdown` (ff_hot) | 1.8 min |
-| `trim` | 1.5 min |
-| `stability` with its trim search | 1.7 min |
-| `im3` | 7.6 min |
-| `seq`, `flow` | under 1 s, about 50 s |
+| `loop`, 1080 clocks with the in-place trim search (about 2 minutes of it) | 66 to 78 min |
+| `im3` with its trim search | 14 to 19 min |
+| `wake` (settled run and wake-up run) | 11 to 13 min |
+| `pdown` (ff_hot) | 3.8 min |
+| `trim` | 1.1 to 3.7 min |
+| `stability` with its trim search and the VCM buffer | 0.7 to 3.1 min |
+| `cmp`, `startup` | about 1.5 min, under 1.3 min |
+| `seq`, `flow` | under 1 s, 1.7 min |
 
-The whole `signoff run` took 56 minutes of wall time on eight cores.
+The loop bench misses its budget of 45 CPU-minutes a corner, and the whole run its 75
+minutes. The loop deck takes 117 to 119 time points and 453 to 483 Newton iterations a
+clock at every corner, so the time a clock (3.7 to 4.3 s) is set by the PSP device loads
+with all eight cores busy. The first cut's deck, without xtrtol, was recorded at 51
+CPU-minutes at tt (2.8 s a clock), so the machine itself runs this deck about twice as slowly
+when every core is busy.
 
 ## Use
 
@@ -120,9 +151,10 @@ packages it uses, runs the tests and then `signoff run` on each configuration.
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level `globand.spice` |
 | rtl/ | the sequencer and its testbench |
-| bench/ | ngspice decks and the command benches of the whole circuit |
-| scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, trim search |
+| bench/ | ngspice decks, the command benches of the whole circuit and the OTA start-up bench |
+| scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, trim search, in-loop resonator fit, resonator benches |
+| layout/ | the gdstk script that draws the first resonator (capacitor arrays so far) and its Makefile |
 | flow/ | OpenROAD configuration of the sequencer and its run script |
 | signoff/ | `globand.toml`, the copied limits, the bench lists and `pending` |
 | tests/ | pytest, with `cases/`, `fixtures/` and `faults/` |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, resonator attempts, plots |
