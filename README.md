@@ -24,11 +24,12 @@ half a clock and is taken up by a direct path into the quantizer.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-20 (its `signoff run
-signoff/globand.toml`, 87 minutes of wall time on eight cores), on the schematics with
-estimated wire loads, at the corner named. tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C,
-ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number model does not exist yet, so
-no model figure is given. Every open item, with its reason, is in `signoff/pending`.
+Every figure below comes from the `signoff run signoff/globand.toml` of one `.ci/run` on a
+fresh clone on 2026-12-20, on the schematics with estimated wire loads, at the corner named.
+That whole `.ci/run` took 87 minutes of wall time on eight cores. tt is 1.2 V and 27 C,
+ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number
+model does not exist yet, so no model figure is given. Every open item, with its reason, is
+in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
