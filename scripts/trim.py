@@ -4,7 +4,6 @@
 search(header, netlist, folder) returns the codes; the whole-circuit benches call it per corner.
 """
 
-import resource
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import resbench as rb  # noqa: E402
+from ngspice_run import child_cpu_s  # noqa: E402
 import whole_circuit as wc  # noqa: E402
 
 CELLS = ("res1", "res2")
@@ -71,11 +71,6 @@ class Resonator:
 
     def error(self, code, qcode):
         return abs(self.measure(code, qcode)[0] - rb.CENTRE_HZ)
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def predict_code(resonator, qcode):
