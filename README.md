@@ -61,7 +61,9 @@ in `signoff/pending`.
 (1) The specification judges these rows on the first resonator's extracted layout, which is
 not drawn whole yet, so the figures are from its schematic. (2) At ss_cold the two-tone run
 started the OTA in its second state and its tones came out at 0.1 mVpp, so the bench gives
-no figure (it printed -126.7 dBc in this run, before it learnt to refuse such a run). (3) The
+no figure. It printed -126.7 dBc in this run, and a rerun at ss_cold after the bench learnt
+to refuse such a run stops with tones of 0.1 mVpp and res1 at 213 uA (`signoff sim ... im3
+--corner ss_cold`). (3) The
 OTA stays with both outputs near 1.07 V (doc/design_failures.rst).
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
