@@ -81,9 +81,13 @@ class Subckt:
 
 
 def read_subckts(path):
+    return parse_subckts(Path(path).read_text())
+
+
+def parse_subckts(text):
     """Subcircuits of a netlist by lowercase name, with their elements as token lists."""
     lines = []
-    for raw in Path(path).read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue

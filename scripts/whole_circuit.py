@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from resbench import parse_subckts
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -66,19 +68,10 @@ class TrimUnit:
 
 def trim_units(cells, block):
     """Every centre-trim unit of a resonator in a netlist: its instance, bit and parameters."""
+    subckt = parse_subckts(cells).get(block)
     units = []
-    inside = False
-    for line in cells.replace("\n+", " ").splitlines():
-        fields = line.split(";")[0].split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1] == block
-            continue
-        if fields[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not fields[0].upper().startswith("X") or not any(f.endswith("_tbit") for f in fields[1:]):
+    for fields in subckt.elements if subckt else []:
+        if not fields[0].upper().startswith("X") or not any(f.endswith("_tbit") for f in fields[1:]):
             continue
         bit = re.fullmatch(r"T(\d)", fields[3])
         if bit is None:

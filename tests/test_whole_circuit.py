@@ -14,3 +14,25 @@ def test_event_after_an_edge_is_counted_on_that_edge(edge):
     assert wc.clock_of(wc.edge_time(edge) + 5e-9) == edge
     assert wc.clock_of(wc.edge_time(edge) + 0.7 * wc.PERIOD) == edge
     assert wc.clock_of(wc.edge_time(edge) - 0.3 * wc.PERIOD) == edge - 1
+
+
+NETLIST = """.subckt res9 p n T0 T1
+* two units, one continued on a second line
+XB0 p n T0 t0b VSS res9_tbit units=1 wsw=0.3e-6 ; LSB
+XB1 p n T1 t1b VSS
++ res9_tbit units=2 wsw=0.6e-6
+.ends res9
+"""
+
+
+def test_trim_units_are_read_with_their_bits_and_widths():
+    units = wc.trim_units(NETLIST, "res9")
+    assert [(unit.instance, unit.bit, unit.params["wsw"]) for unit in units] == [
+        ("xb0", 0, "0.3e-6"), ("xb1", 1, "0.6e-6")]
+    assert wc.midpoint_conditions(NETLIST, "res9", 0b10, 1.2, "x.") == [
+        ".ic v(x.xb0.a)=1.2", ".ic v(x.xb0.b)=1.2", ".ic v(x.xb1.a)=0", ".ic v(x.xb1.b)=0"]
+
+
+def test_a_block_without_trim_units_is_refused():
+    with pytest.raises(ValueError):
+        wc.trim_units(NETLIST, "res1")
