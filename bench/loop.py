@@ -23,17 +23,10 @@ FIT_CLOCKS = 128
 OUTPUTS = ("xcore.y1p", "xcore.y1n", "xcore.y2p", "xcore.y2n")
 
 
-def trim_codes(folder):
-    """Centre and Q codes searched in place at 1.2 V for this corner's process and temperature."""
-    import trim
-    found = trim.search(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
-    return wc.Codes(found["res1_code"], found["res2_code"], found["res1_qcode"], found["res2_qcode"]), found
-
-
 def fixture_prediction(folder, found, vdd):
     """The trim fixture's centre and Q at the chosen codes and the loop's own supply."""
-    import trim
-    return trim.predict(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, found, vdd)
+    import trim_search
+    return trim_search.predict(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, found, vdd)
 
 
 def build(header, cells, codes, vdd, clocks, folder):
@@ -124,7 +117,8 @@ def main(argv=None):
     if args.mid_codes:
         codes, found = wc.Codes(), None
     else:
-        codes, found = trim_codes(folder / "trim")
+        import trim_search
+        codes, found = trim_search.searched_codes(folder / "trim")
     text, probes = build(header, cells, codes, vdd, args.clocks, folder)
     run = ngspice_run.run(text, folder, "loop")
     wave = wc.read_wrdata(folder / "loop_wave.txt", probes)

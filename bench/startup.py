@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import ngspice_run  # noqa: E402
 import resbench as rb  # noqa: E402
 
 CELLS = ("res1", "res2")
@@ -60,8 +61,7 @@ def main():
     for cell in CELLS:
         run_folder = folder / cell
         run_folder.mkdir(exist_ok=True)
-        rb.write_spiceinit(run_folder)
-        rb.run(run_folder, "startup", deck(header, netlist, cell, vdd))
+        ngspice_run.run(deck(header, netlist, cell, vdd), run_folder, "startup")
         recovered, final = recovery_us(np.loadtxt(run_folder / "startup.txt"))
         rb.log(f"{cell}: output common mode {final:.3f} V after release")
         figures[f"{cell}_recovered_us"] = recovered

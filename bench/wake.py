@@ -9,10 +9,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import ngspice_run  # noqa: E402
+import trim_search  # noqa: E402
 import whole_circuit as wc  # noqa: E402
 
 CHECK_AFTER_S = 2e-6
 SETTLED_RUN_S = 6e-6
+RESET_HELD_S = 1e-6
 AVERAGE_S = 1e-6
 
 # common modes: the VCM pin and every differential pair of signal nodes
@@ -37,8 +39,8 @@ BIAS_DEVICES = {
 for block in ("res1", "res2"):
     BIAS_DEVICES.update({
         f"{block}_tail": (f"x{block}.xota.xmt", "pmos"),
-        f"{block}_out_p": (f"x{block}.xota.xm8", "pmos"),
-        f"{block}_out_n": (f"x{block}.xota.xm7", "pmos"),
+        f"{block}_out_p": (f"x{block}.xota.xm8", "nmos"),
+        f"{block}_out_n": (f"x{block}.xota.xm7", "nmos"),
         f"{block}_cmfb": (f"x{block}.xota.xmct", "pmos"),
     })
 
@@ -72,11 +74,11 @@ def common_modes(wave, prefix):
     return values
 
 
-def wake_deck(header, cells, vdd):
+def wake_deck(header, cells, codes, vdd):
     voltages, currents = probes("xdut.xcore.")
     body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
-    body += wc.stimulus(vdd, 6.010e6, None) + wc.code_sources(wc.Codes(), vdd) + wc.instance("cells")
-    body += wc.trim_initial_conditions(cells, wc.Codes(), vdd, "xdut.xcore.")
+    body += wc.stimulus(vdd, 6.010e6, None) + wc.code_sources(codes, vdd) + wc.instance("cells")
+    body += wc.trim_initial_conditions(cells, codes, vdd, "xdut.xcore.")
     stop = wc.edge_time(25)
     names = voltages + currents + ["v(READY)"]
     control = [
@@ -87,20 +89,21 @@ def wake_deck(header, cells, vdd):
     return wc.deck("* GLOBAND wake-up from power-down", body, control), names
 
 
-def settled_deck(header, cells, vdd):
+def settled_deck(header, cells, codes, vdd):
     voltages, currents = probes("xcore.")
     trims, qtrims = wc.pin_names()
     body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
-    body += wc.stimulus(vdd, 6.010e6, None, en=False) + wc.code_sources(wc.Codes(), vdd)
-    # the sequencer's outputs held at their final levels, so the core starts enabled and out of reset
+    body += wc.stimulus(vdd, 6.010e6, None, en=False) + wc.code_sources(codes, vdd)
+    # Enabled from the start and out of reset after 1 us, so the sinks' bias feeds start
+    # shorted as they do after a wake-up. Released at once, they took longer than the run.
     body += [
-        "* enabled and out of reset from the start",
+        "* enabled from the start, reset released after 1 us",
         f"vpd_n pd_n 0 pwl(0 0 {wc.RAMP_S} {vdd})",
-        f"vrst_n rst_n 0 pwl(0 0 {wc.RAMP_S} {vdd})",
+        f"vrst_n rst_n 0 pwl(0 0 {RESET_HELD_S} 0 {RESET_HELD_S + wc.RAMP_S} {vdd})",
         f"vcken cken 0 pwl(0 0 {wc.RAMP_S} {vdd})",
         f"xcore VDD VSS INP INN REFP REFN VCM CLK IBIAS DOUT pd_n rst_n cken {' '.join(trims + qtrims)} globand_core",
     ]
-    body += wc.trim_initial_conditions(cells, wc.Codes(), vdd, "xcore.")
+    body += wc.trim_initial_conditions(cells, codes, vdd, "xcore.")
     names = voltages + currents
     control = [
         "save " + " ".join(names),
@@ -115,10 +118,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, cells = ngspice_run.header_and_cells()
 
-    text, names = settled_deck(header, cells, vdd)
+    # the codes that the radio would load at this corner, since mid codes leave the loop detuned
+    codes, _ = trim_search.searched_codes(folder / "trim")
+    text, names = settled_deck(header, cells, codes, vdd)
     settled_run = ngspice_run.run(text, folder, "settled")
     settled = wc.read_wrdata(folder / "settled_wave.txt", names)
-    text, names = wake_deck(header, cells, vdd)
+    text, names = wake_deck(header, cells, codes, vdd)
     wake_run = ngspice_run.run(text, folder, "wake")
     wake = wc.read_wrdata(folder / "wake_wave.txt", names)
 
@@ -151,6 +156,10 @@ def main():
         print(f"{name}_error_pct = {100 * error:.4f}")
     print(f"vcm_final_v = {final_cm['vcm']:.4f}")
     print(f"ready_clock = {ready_clock}")
+    print(f"trim1_code = {codes.trim1}")
+    print(f"trim2_code = {codes.trim2}")
+    print(f"qtrim1_code = {codes.qtrim1}")
+    print(f"qtrim2_code = {codes.qtrim2}")
     print(f"cpu_s = {wake_run.cpu_s + settled_run.cpu_s:.1f}")
     return 0
 

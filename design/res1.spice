@@ -27,51 +27,71 @@ XBA a off off VSS sg13_lv_nmos w=0.15u l=10u    ; pseudo-resistor, 1.1 GOhm at t
 XBB b off off VSS sg13_lv_nmos w=0.15u l=10u
 .ends res1_tbit
 
-* Q trim unit: rppd branch from the Rx tap to VCM, switched at the VCM end
-.subckt res1_qbit tap VCM on VSS l=10e-6 wsw=0.5e-6
-XR tap s VSS res1_r4 w=0.5e-6 l={l}
-XS s on VCM VSS sg13_lv_nmos w={wsw} l=0.13u    ; source at VCM, Ron well under 1% of the branch
+* Q trim unit: an rppd branch from each Rx tap, joined through the switch
+* The switch sits at the common mode, so its gate drive does not follow the signal, and
+* the pair carries no common-mode current into VCM.
+.subckt res1_qbit tapp tapn on VSS l=10e-6 wsw=0.5e-6
+XRP tapp sp VSS res1_r4 w=0.5e-6 l={l}
+XRN tapn sn VSS res1_r4 w=0.5e-6 l={l}
+XS sp on sn VSS sg13_lv_nmos w={wsw} l=0.13u      ; Ron well under 1% of the pair
 .ends res1_qbit
 
-* fully differential two-stage Miller OTA, PMOS input, NMOS output, CMFB to VCM
+* fully differential two-stage Miller OTA, PMOS input, folded first stage, PMOS output, CMFB to VCM
 * XP drives OUTN through the first stage, so XP is the inverting input for OUTP.
-.subckt res1_ota VDD VSS XP XN OUTP OUTN VCM IB PD_N PD
+.subckt res1_ota VDD VSS XP XN OUTP OUTN VCM IB PD_N PD RST
 
 * bias reference and power-down clamps
 XMREF IB IB VDD VDD sg13_lv_pmos w=4u l=0.5u              ; 10 uA at gm/ID 10, gmid.py pmos_tt_l0.5
 XMOFFP IB PD_N VDD VDD sg13_lv_pmos w=1u l=0.13u          ; pulls every PMOS gate to VDD when off
 XMPB nb IB VDD VDD sg13_lv_pmos w=4u l=0.5u               ; 10 uA into the NMOS reference
-XMNB nb nb VSS VSS sg13_lv_nmos w=1.9u l=1u               ; gm/ID 10, gmid.py nmos_tt_l1
+XMNB nb nb VSS VSS sg13_lv_nmos w=4u l=1u                 ; gm/ID 13, gmid.py nmos_tt_l1
 XMPC vnc IB VDD VDD sg13_lv_pmos w=4u l=0.5u              ; 10 uA for the cascode bias
-XMNC vnc vnc VSS VSS sg13_lv_nmos w=0.8u l=2u             ; about 0.62 V, leaves 0.21 V across the loads
+XMNC vnc vnc rs VSS sg13_lv_nmos w=1.5u l=0.3u             ; replica of XMC1 at its current density
+XRNC rs VSS VSS res1_r4 w=0.5e-6 l=45.9e-6                ; 24 kOhm, holds the fold nodes near 0.27 V at every corner
+XMPO no IB VDD VDD sg13_lv_pmos w=4u l=0.5u               ; 10 uA for the output sinks
+XMNO no no VSS VSS sg13_lv_nmos w=2.5u l=0.5u             ; gm/ID 14, gmid.py nmos_tt_l0.5
 XMOFFNC vnc PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMOFFNB nb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMOFFNO no PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMOFFCS ds PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMOFFCR dr PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMOFFAP ap PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u        ; minimum size, it loads the high-gain node
-XMOFFAN an PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMOFFAP ap PD_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u       ; minimum size, it loads the high-gain node
+XMOFFAN an PD_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * input stage
-* XMAL1 and XMAL2 hand the tail current to the first-stage outputs once the input CM rises
-* well above VCM. Without them the OTA holds a second state with both outputs at VDD and the
-* input pair off, and ngspice settles there at ff_hot.
+* The fixed fold sink XMLF is kept below the 80 uA load, and the CMFB sets the rest. With both
+* outputs high the pair turns off and the CMFB lets go of XMLC, so the loads pull an and ap up
+* and the drivers turn off. With XMLF above the load the OTA held a second state at 1.08 V,
+* outputs at VDD, which XMAL1 and XMAL2 alone could not break.
 XMT cs IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=15           ; 150 uA tail
-XM1 an XP cs cs sg13_lv_pmos w=150u l=0.5u ng=10          ; gm/ID 18, 1.3 mS, gmid.py pmos_tt_l0.5
-XM2 ap XN cs cs sg13_lv_pmos w=150u l=0.5u ng=10
-XMAL1 an VCM cs cs sg13_lv_pmos w=6u l=0.5u              ; 1/25 of XM1, about 5 uA at tt in normal use
-XMAL2 ap VCM cs cs sg13_lv_pmos w=6u l=0.5u
-XMC1 an vnc ln1 VSS sg13_lv_nmos w=12.6u l=0.5u           ; load cascode, gm/ID 12, gmid.py nmos_tt_l0.5
-XMC2 ap vnc ln2 VSS sg13_lv_nmos w=12.6u l=0.5u
-XMLF1 ln1 nb VSS VSS sg13_lv_nmos w=1.9u l=1u m=4         ; fixed part of the load, 40 uA
-XMLF2 ln2 nb VSS VSS sg13_lv_nmos w=1.9u l=1u m=4
-XMLC1 ln1 ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u m=2       ; CMFB part of the load, 40 uA, short L for the ds pole
-XMLC2 ln2 ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u m=2
+XM1 ln1 XP cs cs sg13_lv_pmos w=150u l=0.5u ng=10         ; gm/ID 18, 1.3 mS, gmid.py pmos_tt_l0.5
+XM2 ln2 XN cs cs sg13_lv_pmos w=150u l=0.5u ng=10
+XMAL1 ln1 VCM cs cs sg13_lv_pmos w=6u l=0.5u             ; 1/25 of XM1, about 5 uA at tt in normal use
+XMAL2 ln2 VCM cs cs sg13_lv_pmos w=6u l=0.5u
+XMLF1 ln1 nb VSS VSS sg13_lv_nmos w=4u l=1u m=7           ; fixed part of the fold sink, 70 uA
+XMLF2 ln2 nb VSS VSS sg13_lv_nmos w=4u l=1u m=7
+XMLC1 ln1 ds VSS VSS sg13_lv_nmos w=3.8u l=0.5u m=3       ; CMFB part of the fold sink, 90 uA
+XMLC2 ln2 ds VSS VSS sg13_lv_nmos w=3.8u l=0.5u m=3
+XMC1 an vnc ln1 VSS sg13_lv_nmos w=12.3u l=0.3u           ; fold cascode, 80 uA at gm/ID 14, gmid.py nmos_tt_l0.3
+XMC2 ap vnc ln2 VSS sg13_lv_nmos w=12.3u l=0.3u
+XMPL1 an IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=8          ; 80 uA load, a Vgs of XM5 below VDD
+XMPL2 ap IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=8
 
 * output stage
-XM5 OUTN an VSS VSS sg13_lv_nmos w=48u l=0.3u ng=8        ; gm/ID 12, 5 mS, gmid.py nmos_tt_l0.3
-XM6 OUTP ap VSS VSS sg13_lv_nmos w=48u l=0.3u ng=8
-XM7 OUTN IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=20    ; 400 uA, fingers share drains to keep the output light
-XM8 OUTP IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=20
+* PMOS drivers keep 0.6 V or more across them at the output troughs, and the NMOS sinks,
+* whose gates are quiet at DC, take the little room there is under a 0.3 V common mode.
+* The sinks also take the first-stage signal through Cx, so the output current is pushed
+* and pulled and neither device carries the whole of the network's 6 MHz current.
+XM5 OUTN an VDD VDD sg13_lv_pmos w=150u l=0.2u ng=10      ; gm/ID 10, 7.5 mS, short L keeps the Miller node light, gmid.py pmos_tt_l0.2
+XM6 OUTP ap VDD VDD sg13_lv_pmos w=150u l=0.2u ng=10
+XM7 OUTN gn VSS VSS sg13_lv_nmos w=2.5u l=0.5u m=72       ; 720 uA at gm/ID 14, low Vdsat for the troughs
+XM8 OUTP gp VSS VSS sg13_lv_nmos w=2.5u l=0.5u m=72
+XCXN an gn cap_cmim w=31.6e-6 l=31.6e-6                    ; Cx 1.5 pF, about twice Cgs of XM7
+XCXP ap gp cap_cmim w=31.6e-6 l=31.6e-6
+XRBN no gn VSS res1_r4 w=0.5e-6 l=600e-6                    ; 300 kOhm bias feed, corner near 0.5 MHz
+XRBP no gp VSS res1_r4 w=0.5e-6 l=600e-6
+XMSN gn RST no VSS sg13_lv_nmos w=1u l=0.13u              ; shorts the feed in reset, so the sinks are biased when the loop starts
+XMSP gp RST no VSS sg13_lv_nmos w=1u l=0.13u
 
 * Miller compensation with nulling resistor
 XRC1 an cc1 VSS res1_r4 w=2e-6 l=5.12e-6                   ; 800 Ohm, above 1/gm5, left half-plane zero near 1.1 GHz
@@ -84,11 +104,13 @@ XRS1 OUTP cms VSS res1_r4 w=0.5e-6 l=97e-6                ; 50 kOhm sense, light
 XRS2 OUTN cms VSS res1_r4 w=0.5e-6 l=97e-6
 XCS1 OUTP cms cap_cmim w=5.8e-6 l=5.8e-6                  ; 50 fF, keeps the sense pole out of the CM loop
 XCS2 OUTN cms cap_cmim w=5.8e-6 l=5.8e-6
-XMCT ct IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=4           ; 40 uA tail
-XMCS ds cms ct ct sg13_lv_pmos w=18u l=0.3u ng=2          ; gm/ID 16, gmid.py pmos_tt_l0.3, twice XMCR
-XMCR dr VCM ct ct sg13_lv_pmos w=9u l=0.3u                ; outputs settle about 40 mV above VCM, room for XM5 at the troughs
-XMDS ds ds VSS VSS sg13_lv_nmos w=1.9u l=0.5u             ; 20 uA diode, mirrored 2x, short L keeps the ds pole clear of the CM loop
-XMDR dr dr VSS VSS sg13_lv_nmos w=1.9u l=0.5u
+XMCT cts IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=3          ; 30 uA each side, split for the degeneration
+XMCT2 ctr IB VDD VDD sg13_lv_pmos w=4u l=0.5u m=3
+XRCD cts ctr VSS res1_r4 w=0.5e-6 l=9.6e-6                   ; 5 kOhm, holds the CM loop gain where a 2x mirror left it
+XMCS ds cms cts cts sg13_lv_pmos w=18u l=0.3u ng=2          ; gm/ID 16, gmid.py pmos_tt_l0.3, twice XMCR
+XMCR dr VCM ctr ctr sg13_lv_pmos w=9u l=0.3u               ; outputs settle above VCM (up to 80 mV at ff_hot), room for XM7 at the troughs
+XMDS ds ds VSS VSS sg13_lv_nmos w=3.8u l=0.5u             ; 30 uA diode, mirrored 3x, short L keeps the ds pole clear of the CM loop
+XMDR dr dr VSS VSS sg13_lv_nmos w=3.8u l=0.5u
 
 .ends res1_ota
 
@@ -108,7 +130,7 @@ XIT7 T7 t7b VDD VSS res1_inv
 XIT8 T8 t8b VDD VSS res1_inv
 
 * amplifier
-XOTA VDD VSS XP XN OUTP OUTN VCM IB PD_N pd res1_ota
+XOTA VDD VSS XP XN OUTP OUTN VCM IB PD_N pd rst res1_ota
 
 * IF input resistor, 272 kOhm
 XRINP INP MP VSS res1_r4 w=0.5e-6 l=531e-6
@@ -127,22 +149,20 @@ XRZP ZP XP VSS res1_r4 w=8e-6 l=2.6e-6                   ; Rz
 XRZN ZN XN VSS res1_r4 w=8e-6 l=2.6e-6
 
 * cross-coupled Rx, tapped near X for the Q trim
-XRXAP OUTN TP VSS res1_r4 w=1e-6 l=40.59e-6   ; Rx 10.8 kOhm with the tap, zero damping near Q code 9
+XRXAP OUTN TP VSS res1_r4 w=1e-6 l=39.33e-6   ; Rx 10.4 kOhm with the tap, zero damping near Q code 6 at tt
 XRXBP TP XP VSS res1_r4 w=16e-6 l=4.2e-6                 ; 85 Ohm, 1/128 of Rx
-XRXAN OUTP TN VSS res1_r4 w=1e-6 l=40.59e-6
+XRXAN OUTP TN VSS res1_r4 w=1e-6 l=39.33e-6
 XRXBN TN XN VSS res1_r4 w=16e-6 l=4.2e-6
 
-* Q trim, binary from the tap to VCM
-* The tap sits 1/128 of Rx from X, so a 223 kOhm LSB moves 1/Q by about 0.001. A tap
-* further from X needs longer branches whose body capacitance upsets the binary steps.
-XQ0P TP VCM Q0 VSS res1_qbit l=437.6e-6 wsw=0.5e-6
-XQ1P TP VCM Q1 VSS res1_qbit l=218.4e-6 wsw=1e-6
-XQ2P TP VCM Q2 VSS res1_qbit l=108.7e-6 wsw=2e-6
-XQ3P TP VCM Q3 VSS res1_qbit l=53.8e-6 wsw=4e-6
-XQ0N TN VCM Q0 VSS res1_qbit l=437.6e-6 wsw=0.5e-6
-XQ1N TN VCM Q1 VSS res1_qbit l=218.4e-6 wsw=1e-6
-XQ2N TN VCM Q2 VSS res1_qbit l=108.7e-6 wsw=2e-6
-XQ3N TN VCM Q3 VSS res1_qbit l=53.8e-6 wsw=4e-6
+* Q trim, binary, differential between the taps
+* The tap sits 1/128 of Rx from X, so a 47 kOhm LSB branch moves 1/Q by about 0.0064. The
+* step covers the OTA's spread from ss_hot to ff at -40 C with bcs passives within codes 2
+* to 13. A tap further from X needs longer branches whose body capacitance upsets the
+* binary steps.
+XQ0 TP TN Q0 VSS res1_qbit l=90.8e-6 wsw=2.08e-6
+XQ1 TP TN Q1 VSS res1_qbit l=45.1e-6 wsw=4.16e-6
+XQ2 TP TN Q2 VSS res1_qbit l=22.2e-6 wsw=8.32e-6
+XQ3 TP TN Q3 VSS res1_qbit l=10.8e-6 wsw=16.64e-6
 
 * Cg, differential between the mid nodes
 XCG MP MN cap_cmim w=1.6e-6 l=1.6e-6 m=1576             ; 6.5 pF, four times the fixed Cb

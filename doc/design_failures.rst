@@ -195,4 +195,68 @@ bench switches and released, the OTA returns to its operating point at tt and ff
 bench). At 1.08 V the bleeders cannot pull the first stage's outputs down far enough to turn
 the output devices back on. A first version of the bench pushed 3 mA into each output, which
 the output devices sank, so it never reached the second state at all. The reworked OTA in
-the resonator attempts has the same fault. Not mended yet.
+the resonator attempts had the same fault.
+
+In the reworked OTA the cause is the fold sink. With both outputs high the input pair is
+off, and the fixed part of the sink (XMLF, 120 uA) was larger than the 80 uA PMOS load, so
+the cascodes held an and ap low and the output devices on. The bleeders, whose gates sit
+at VCM, carry too little at 1.08 V to make up the difference. The fixed sink is now 70 uA,
+under the load, and the CMFB part 90 uA. With both outputs high the CMFB turns its part off
+and the loads pull the output devices' gates up. Moved without other change, the larger
+CMFB mirror left 47.9 and 44.2 deg of CM phase margin at ff_hot, so the CMFB pair now has
+split tails with 5 kOhm between their sources, which gives 57.5 and 54.1 deg. Both OTAs then
+recover in 0.92 and 0.67 us at ss_cold and 0.69 and 0.52 us at ss_hot (``startup`` bench).
+Gating the bleeders from the CMFB's diode node instead also broke the second state, but the
+bleeders then conducted in normal operation at ff_hot and left 46.6 and 42.5 deg of CM
+phase margin at 6 um width, and 40.3 and 34.9 deg at 12 um.
+
+VCM pulled up by the Q trim
+---------------------------
+
+With the reworked OTA the wake bench read VCM at 0.353 V in the whole circuit when settled,
+and 16 mV higher again while the resonators were in reset (``wake`` at tt, 24.9 mV of
+common-mode error). The outputs sit above VCM by design, and each Q-trim branch ran from
+the Rx tap to VCM, so the branches that were on drove about 18 uA into the VCM buffer. Its
+output resistance of about 3 kOhm turned that into 53 mV. The trim fixture holds VCM at
+0.300 V through 1 kOhm, so the fixture and the loop also ran at different common modes.
+Each Q bit is now a pair of branches joined through its switch, which carries no
+common-mode current. VCM then reads 0.300 V settled and the common modes 2 us after
+enable are within 1.2 mV at tt and 2.5 mV at ff_hot (``wake``, private runs wq and wr). The
+Q codes found by the trim search did not move by more than one step (``trim`` at tt).
+Shorting OUTP to OUTN and XP to XN in reset, instead of each output to its virtual ground,
+was tried first and made it worse (108 mV at tt), because the OTA in reset then had no
+common-mode reference at its inputs.
+
+Sink bias settled too slowly for the wake row
+---------------------------------------------
+
+The output sinks' gates are fed from a diode through 300 kOhm and carry Cx and their own
+gate capacitance, about 3 pF. At 2 us after enable the first resonator's sink current was
+still 8.7% low (``wake`` at tt). A 100 kOhm feed left 3.1%, because the diode's 10 uA also
+charges the gates. The feed is now shorted during reset by an NMOS switch from the reset
+line, so the gates sit at the diode's voltage when the loop starts, and the 300 kOhm and its
+corner at 6 MHz are unchanged. The worst bias error is then 1.5% at tt and 1.2% at ff_hot
+(``wake``, private runs wr). At ss_cold it read 2.0% (``wake``, run final/wake_ss_cold),
+and there the wake run's sink current was flat from 1.5 us on while the settled run's was
+still rising, from 536 uA at 2.19 us to 627 uA at the end, against 639 uA in the wake run.
+The settled run started out of reset, so its feeds were never shorted and charged through
+300 kOhm for the whole run. The settled run now holds reset for its first microsecond, as
+the sequencer does after a wake-up.
+
+Wake bench ran the loop detuned
+-------------------------------
+
+The wake bench ran both resonators at mid codes (256 and Q code 8). With the 4x Q-trim step
+that puts both resonators well into negative damping at ff_hot, and the settled run's second
+resonator swung from 0.10 to 0.62 V per side until the time step collapsed at a clock edge
+(5.375 us, private run wr). The bench now runs the same in-place trim search as the loop
+bench and prints the codes it used.
+
+Loop run stopped at a clock edge
+--------------------------------
+
+The loop bench on the reworked OTA before the differential Q trim stopped at tt with the
+time step collapsing at 41.75 us, on a rising clock edge 334 clocks in (private run land),
+after 55 CPU-minutes. The deck saves its waveforms only at the end, so the cause was not
+seen. The design that followed was run again at every corner (see the README for the
+result).

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They read the
 specification and the plan, worked concrete cases by hand and with small numpy models,
 and ran no circuit simulation. A second reading of the plan later added cases R1 to R4,
-and the review of the first cut added cases 10 to 19, which are measured.
+and the review of the first cut added cases 10 to 19, which are measured. Cases 20 to 29
+come from a review of the resonator plan (folded OTA, output common mode above VCM,
+differential Q trim) by a reviewer who read only the specification, the plan and that page,
+with small decks of the kit's devices alone.
 Each row below gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and its status. Figures name the run that made them.
 
@@ -251,3 +254,84 @@ reader then went through the plan for the corners and model work against the bud
      - measured. The ``trim`` bench prints the shift, -0.086 and -0.093%
        at ss_cold, -0.085 and -0.089% at ss_hot, +0.037 and +0.040% at ff_hot. The in-loop
        limit is 0.15% away from tt for that reason
+   * - 20
+     - The resonators' output common mode sits up to 80 mV above VCM, so the DAC quad switches
+       lose gate drive: at ss, -40 C, 1.08 V a 1 um NMOS switch reads 9.76 kOhm um at 0.41 V
+       against 3.25 kOhm um at 0.30 V, and a switch sized to 1% of 112 kOhm reaches 3%.
+     - moderate
+     - Size the quad switches at the resonators' common mode, not at VCM.
+     - ``rfdac`` deck with its outputs at the resonators' common mode at ss_cold and ss_hot
+     - open, not run
+   * - 21
+     - The PMOS input pair's and CMFB's tails lose the same headroom, and a rising input
+       common mode starves the fold, a positive common-mode path that could hold a second
+       equilibrium where the degenerated CMFB is weak.
+     - moderate
+     - Keep every tail in saturation at the resonators' own common mode, and show one
+       common-mode equilibrium.
+     - ``stability`` bench's smallest Vds - Vdsat at every corner, ``startup`` from both
+       outputs at VDD at every corner. A start from VSS or mid-rail is not run.
+     - in part. Smallest margin 29 mV at ss_hot (XMCT2) and 53 mV at ss_cold (``stability``,
+       private runs st3); recovery from VDD at every corner in 0.3 to 0.9 us (``startup``)
+   * - 22
+     - With the CMFB degenerated, the output common mode carries the fold sink's ratio error:
+       a bias error of 2% would move it about 28 mV, and mirror mismatch adds 7 to 14 mV per
+       sigma.
+     - moderate
+     - The wake bench reads the common mode itself 2 us after enable; mismatch of the common
+       mode to be run with the model's mismatch samples.
+     - ``wake`` at every corner; a mismatch run of the output common mode
+     - measured at tt and ff_hot: 1.2 and 2.5 mV (``wake``, private runs wr); offset -13 to
+       +80 mV over the corners (resonator plan). Mismatch not run
+   * - 23
+     - DC current now leaves the IF and reference pins (about 0.3 and 2 uA at ff_hot), and an
+       AC-coupled driver biased from VCM through 10 kOhm would move the reference common mode
+       by tens of millivolts.
+     - moderate
+     - The port table gives the pin currents, and the drivers set their common mode from the
+       VCM pin without loading it.
+     - none beyond the port table
+     - documented in the README's port table
+   * - 24
+     - The loop is never checked for stability in its reset configuration, with the
+       integrating capacitors and the sink bias feed shorted.
+     - moderate
+     - Keep the shorting switch's Ron times Cx well below 1/(2 pi fu).
+     - ``stability`` in reset at every corner
+     - open, not run. The ``wake`` bench runs through reset at tt and ff_hot with every
+       common mode within 2.5 mV of its settled value 2 us after enable
+   * - 25
+     - After an overload the capacitively coupled sinks recover with 300 kOhm times Cx, about
+       10 to 19 clocks.
+     - minor
+     - none yet
+     - a loop run with 64 clocks at +3 dBFS, then -6 dBFS
+     - open, not run
+   * - 26
+     - The direct path's NRZ current reaches the second resonator's outputs at low frequency,
+       where the sinks do not push, and could cut off its output PMOS.
+     - minor
+     - none yet
+     - the loop bench's smallest output-device current of the second resonator
+     - open, not run
+   * - 27
+     - The Q-trim switch has about 0.1 V of overdrive at ss, -40 C, 1.08 V at the
+       resonators' common mode, so a bit's weight moves about 2% from the 1.2 V search.
+     - minor
+     - The trim bench reports the Q codes left at each end at the corner's supply.
+     - ``trim`` at every corner
+     - covered by the Q-code margin rows (qtrim_margin_res1/2)
+   * - 28
+     - The capacitively coupled sinks lead by about 5 deg at 6 MHz, moving with rppd at wcs
+       and bcs, which shifts Q.
+     - minor
+     - The Q trim's span absorbs it.
+     - ``trim`` at the passive crossings
+     - see crossed corners
+   * - 29
+     - The plan's sentences on no DC current in path resistors, the comparator at VCM and
+       swings counted from VCM no longer hold.
+     - minor
+     - Rewrite them.
+     - none
+     - fixed in the resonator plan

@@ -155,9 +155,9 @@ OTA rework for headroom and IM3
 
 The review measured -51.5 dBc at tt and -44.8 dBc at ff_hot, with the load cascode XMC1
 in triode at ff_hot. A reworked OTA keeps the PMOS input pair, folds the first stage and
-turns the output stage over. It is not in ``design/`` yet, because IM3 still misses the
--64 dBc aimed at and the whole-circuit benches have not run on it. Its netlists were kept
-beside the runs below. The changes against the landed OTA:
+turns the output stage over. It went into ``design/`` with the changes of the last section
+below, although IM3 still misses the -64 dBc aimed at. The changes against the OTA before
+it:
 
 ===========================  ============================  ================================
 Item                         Before                        Now
@@ -277,3 +277,119 @@ bench now ties both outputs to VDD through bench switches, which the landed OTA'
 stage cannot fight. So forced, both the landed and the reworked OTA stay latched near
 1.03 to 1.07 V at ss_cold and ss_hot and recover at tt and ff_hot (``startup`` bench, runs
 start_C and ota_start_C under build/me).
+
+Output sink headroom and IM3
+----------------------------
+
+Most of the IM3 left in the reworked OTA comes from the NMOS sinks XM7/XM8. At tt the
+outputs sit about 50 mV above VCM, so XM7 has 0.35 V across it against a Vdsat of 0.15 V,
+and two 200 mVpp tones take it to 0.25 V at the troughs. Near that knee its drain current
+depends on its drain voltage far more than gds at the operating point predicts. We tried
+lifting the outputs with XMSH, a 4 uA sink from the CM sense node cms (0.4 of XMNB) in both
+OTAs. The CMFB still holds cms near VCM, so the outputs settle about 0.1 V higher. That
+gains 4.1 dB at tt and 7.6 dB at ss_hot (ss_cold has no run of ``design/`` to compare
+with), but it loses 7.5 dB at ff_hot and breaks two other rows, so it is kept as
+``build/im3h/ota.patch`` and not applied to ``design/``.
+
+The d* runs are two-tone runs of ``build/ota/diag.py`` (40 us of settling, 40 us of record,
+Q code 15, trim midpoints started settled) on copies under ``build/im3h/v``, at tt and code
+212 unless named. To take out one device's nonlinearity we keep the device in place and add
+two copies of it driven by ideal sources, one at the device's own terminal voltages and one
+with its drain at cms. A behavioural source at the output adds the second copy's current
+plus a linear gds term and takes away the first's, so the device keeps its capacitances and
+its small-signal gds. IM3 is in dBc, and each run's folder is under ``build/im3h``. The
+ff_hot runs used ``build/im3h/diag2.py``, the same script moved to the benches' new
+ngspice runner.
+
+====  ==================  ===============================================  =====================
+Run   Folder              Change                                           Result
+====  ==================  ===============================================  =====================
+b0    b0_tt               ``design/`` as it stands                         -59.2
+b0    b0_ss_hot           the same at ss_hot, code 40                      -56.4
+b0    b0_ff_hot           the same at ff_hot, code 416                     -61.2
+land  ../land/im3_tt      the same, im3 bench                              -59.1
+d1    d_L57_tt            XM5 to XM8 as linear sources from a probed       centre at 7.44 MHz,
+                          operating point                                  no figure
+d2    d_G57_tt            Vds dependence of XM5 to XM8 made linear         -64.7
+d3    d_G5_tt             the same, XM5/XM6 only                           -58.5
+d4    d_G7_tt             the same, XM7/XM8 only                           -64.8
+d5    d_CM50_tt           CMFB reference 50 mV above VCM (ideal source)    -63.6, Q 48.8
+d6    d_CM100_tt          CMFB reference 100 mV above VCM                  -65.5, Q 44.2
+d7    d_patch_G57_ff_hot  patch below with d2's change, ff_hot, code 413   -57.1
+====  ==================  ===============================================  =====================
+
+Run d1 changed the OTA's small-signal response enough to move the resonance, because the
+probed gm and gds were not what the AC run sees, so we dropped it for the replica method of
+d2 to d4. The drivers' own drain dependence partly cancels that of the sinks (d3 is 0.7 dB
+worse than b0), and taking out the sinks' alone (d4) recovers as much as taking out all
+four (d2). The fold and CMFB change made just before these runs cost 1.7 dB at tt, 3.2 dB
+at ss_hot and 1.2 dB at ff_hot against the OTA of ``f_diag_C`` (b0 against the table above).
+
+The patch was then run through the benches with
+``signoff sim build/im3h/globand.toml BENCH --corner C --out build/im3h/BENCH_C -j 1``.
+Codes are centre/Q code from the stability bench, and the saturation figure is the smallest
+Vds - Vdsat with the device named.
+
+=========================  ==============  =============  ==============  ==============
+Figure                     tt              ss_cold        ss_hot          ff_hot
+=========================  ==============  =============  ==============  ==============
+IM3, bench (dBc)           -63.2           -62.75         -64.0           -53.65
+PM res1 DM/CM (deg)        67.2/62.3       66.7/62.8      73.2/58.6       66.6/58.7
+PM res2 DM/CM (deg)        62.0/59.7       62.1/60.7      68.8/56.5       61.1/55.6
+Saturation res1, res2 (V)  0.101, 0.101    0.034, 0.035   0.016, 0.017    0.073, 0.073
+                           XMLC1           XMCT2          XMCT2           XMLC1
+Codes res1                 209/9           57/11          37/3            413/9
+Codes res2                 220/9           66/12          47/3            426/9
+Q-code margin res1, res2   6, 6            4, 3           3, 3            6, 6
+Centre error res1, res2    0.041, 0.025 %  0.141, 7.34 %  0.116, 0.098 %  0.053, 0.071 %
+Recovery from VDD (us)     0.70, 0.48      0.95, 0.66     0.76, 0.55      refused (1)
+Supply current, im3 bench  2.01, 1.47 mA   1.79, 1.33 mA  1.94, 1.43 mA   2.18, 1.59 mA
+Powered down, pdown bench                                                 3.57 uA
+=========================  ==============  =============  ==============  ==============
+
+(1) The startup bench refuses a run whose outputs sit more than 0.15 V from VCM before they
+are forced, and at ff_hot they sat at 0.509 V.
+
+Three rows fail with the patch, and every other row that was run holds. IM3 at ff_hot is
+7.5 dB worse than b0 (bench against diag.py, which agree within 0.1 dB at tt), and the
+cause was not found. It is not the output devices' drain dependence, because d7 takes that
+out and still reads -57.1 dBc, and the products at an/ap rise from -70.5 dBc in b0 to -57.9
+dBc. The CMFB pair still splits its tails evenly (29 and 32 uA), and the tail bleeders take
+12 uA instead of 6 because the input common mode rises with the outputs, which costs the
+input pair about 9% of its current. At ss_cold, res2 at 1.08 V sits 7.4% above its 1.2 V
+centre, against -0.1% for the OTA of r11 (no run of ``design/`` as it stands). The outputs'
+offset from VCM already spreads from -13 mV (ss_cold) to +96 mV (ff_hot) without the patch.
+That offset is the CMFB pair's, whose halves differ in size (XMCS is twice XMCR), and the
+patch adds 0.1 V on top of it at every corner. The XMCT2 margin falls to 16 mV at ss_hot,
+so the outputs cannot go much higher there either.
+
+A next attempt should make the offset exact rather than large: XMCS and XMCR of equal
+size, so the pair adds no offset that moves with the corner, and XMSH alone setting the
+outputs 60 to 80 mV above VCM at every corner. The first stage at ff_hot, with the input
+common mode 0.1 V higher, should then be taken apart the same way as the output stage was.
+
+What went into the design
+-------------------------
+
+The reworked OTA went into ``design/`` with four more changes, each made for a row that the
+benches above or the whole circuit missed. The resonator plan describes the result.
+
+=====================================  ===================================================
+Change                                 Reason and run
+=====================================  ===================================================
+Fixed fold sink 70 uA, CMFB part       second state at ss_cold and ss_hot with both outputs
+90 uA, CMFB pair on split tails with   at VDD (design failures); recovery 0.3 to 0.9 us at
+5 kOhm between them                    every corner, CM phase margin 57.5/54.1 deg at ff_hot
+                                       (private runs st3)
+Q trim differential between the taps   VCM pulled from 0.300 to 0.353 V by the Q branches;
+                                       common mode 2 us after enable within 1.2 mV at tt
+                                       (private runs wq, wr)
+Sink bias feed shorted in reset        sink current 8.7% low 2 us after enable; 1.5% at tt
+(XMSN, XMSP)                           and 1.2% at ff_hot after (private runs wr)
+Q step 1.6 times larger                Q trim ran out at ff, -40 C and at ss, -40 C with bcs
+                                       passives (crossed corners); three codes or more left
+                                       at every crossing run, 3 at ss_hot (private runs wf)
+=====================================  ===================================================
+
+IM3 was not run on these netlists before the whole run that the README reports.
+

@@ -9,8 +9,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# metal and vias only, since every unit shows MIM, Metal5 and TopMetal1 in the same place
-shown = {(30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (189, 4)}
+# devices, metals and the MIM, leaving out implants, blockages and vias, which only blur a whole-cell view
+shown = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 

@@ -1,12 +1,13 @@
-"""Shared pieces of the resonator benches: run folders, fixtures and ngspice runs."""
+"""Shared pieces of the resonator benches: run folders, fixtures and the netlist reader."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from ngspice_run import SimulationError  # noqa: F401, the benches catch it as rb.SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
@@ -18,23 +19,12 @@ SEARCH_VDD = 1.2
 OPTIONS = ".option reltol=1e-4 method=gear itl1=400 gminsteps=20"
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def log(message):
     sys.stderr.write(message + "\n")
 
 
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-def write_spiceinit(folder):
-    """ngspice reads .spiceinit from the run folder; only the OSDI lines are needed."""
-    lines = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text().splitlines()
-    osdi = [line.replace("$PDK_ROOT/$PDK", str(pdk_root())) for line in lines if line.startswith("osdi")]
-    (Path(folder) / ".spiceinit").write_text("\n".join(osdi) + "\n")
 
 
 def environment():
@@ -266,7 +256,8 @@ def fixture(cell, code, qcode, supply, drive=True):
         f"VIN INN VCM dc 0 {acn}",
         # start the operating point where reset leaves the cell, near VCM
         ".nodeset v(OUTP)=0.3 v(OUTN)=0.3 v(XP)=0.3 v(XN)=0.3 v(MP)=0.3 v(MN)=0.3",
-        ".nodeset v(xdut.xota.an)=0.4 v(xdut.xota.ap)=0.4 v(xdut.xota.cs)=0.7 v(xdut.xota.ct)=0.7",
+        ".nodeset v(xdut.xota.an)=0.4 v(xdut.xota.ap)=0.4 v(xdut.xota.cs)=0.7 v(xdut.xota.cts)=0.7",
+        ".nodeset v(xdut.xota.ctr)=0.7",
         ".nodeset v(xdut.xota.ds)=0.42 v(xdut.xota.dr)=0.42 v(xdut.xota.cms)=0.3",
     ]
     lines += loop_loads(cell)
@@ -275,18 +266,6 @@ def fixture(cell, code, qcode, supply, drive=True):
     pins = " ".join([f"T{k}" for k in range(TRIM_BITS)] + [f"Q{k}" for k in range(Q_BITS)])
     lines.append(f"XDUT VDD 0 INP INN XP XN MP MN OUTP OUTN VCM IB PD_N RST_N {pins} {cell}")
     return lines
-
-
-def run(folder, name, text):
-    """Runs one deck in batch mode; returns the log, raises on an ngspice failure."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|doAnalyses", output, re.M):
-        raise SimulationError(f"ngspice failed on {folder / name}.sp")
-    return output
 
 
 def cpu_seconds(output):

@@ -13,30 +13,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import ngspice_run  # noqa: E402
 import resbench as rb  # noqa: E402
-import trim  # noqa: E402
+import trim_search  # noqa: E402
 
 CELLS = ("res1", "res2")
 KIT_CELLS = rb.pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VCM_LOADS_F = (0.0, 2e-12, 5e-12, 20e-12)
 VCM_LOAD_A = 2e-6
-
-
-def subcircuits(text):
-    """Name -> (header line, body lines) for every .subckt in the netlist."""
-    found = {}
-    current = None
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            current = fields[1]
-            found[current] = [line, []]
-        elif fields and fields[0].lower() == ".ends":
-            current = None
-        elif current:
-            found[current][1].append(line)
-    return found
+CONTROL_PINS = ("PD", "PD_N", "RST")
 
 
 def instance(body, cell_suffix):
@@ -51,10 +37,10 @@ def instance(body, cell_suffix):
 def broken_cells(text, cell):
     """Copies of the cell: {cell}_dm with the OTA outputs on ports OAP/OAN, {cell}_cm with the
     CMFB sense gate on port CMG and the sense node on port CMS."""
-    cells = subcircuits(text)
-    header, body = cells[cell]
+    cells = rb.parse_subckts(text)
+    header, body = cells[cell].text[0], cells[cell].text[1:-1]
     ota_name = f"{cell}_ota"
-    ota_header, ota_body = cells[ota_name]
+    ota_header, ota_body = cells[ota_name].text[0], cells[ota_name].text[1:-1]
     ota_ports = ota_header.split()[2:]
     out = []
 
@@ -78,8 +64,10 @@ def broken_cells(text, cell):
     cm_body = list(body)
     cm_body[number] = " ".join(fields[:-1] + ["CMS", "CMG", ota_name + "_cm"])
     out += [f"{header.replace(cell, cell + '_cm', 1)} CMS CMG"] + cm_body + [".ends"]
-    return "\n".join(out) + "\n", [line.split()[0] for line in ota_body
-                                   if re.match(r"^XM", line) and not line.startswith("XMOFF")]
+    # power-down and reset switches are driven from control pins and are not in saturation
+    amplifying = [tokens[0] for tokens in cells[ota_name].elements
+                  if tokens[0].upper().startswith("XM") and tokens[2].upper() not in CONTROL_PINS]
+    return "\n".join(out) + "\n", amplifying
 
 
 def loop_deck(header, netlist, extra, cell, kind, code, qcode, supply):
@@ -135,7 +123,8 @@ def phase_margin(folder):
 
 def vcm_buffer_cell(text):
     """Copy of the bias block, bias_vcm, with the VCM buffer's feedback gate on port FB."""
-    header, body = subcircuits(text)["bias"]
+    bias = rb.parse_subckts(text)["bias"]
+    header, body = bias.text[0], bias.text[1:-1]
     wired = []
     for line in body:
         code = line.split(";")[0].split()
@@ -177,8 +166,7 @@ def vcm_buffer_margin(header, netlist, folder, supply):
     for load in VCM_LOADS_F:
         run_folder = folder / f"vcm_{load * 1e12:g}p"
         run_folder.mkdir(exist_ok=True)
-        rb.write_spiceinit(run_folder)
-        output = rb.run(run_folder, "loop", vcm_deck(header, extra, load, supply))
+        output = ngspice_run.run(vcm_deck(header, extra, load, supply), run_folder, "loop").log
         cpu += rb.cpu_seconds(output)
         margin, crossing, low = phase_margin(run_folder)
         rb.log(f"VCM buffer at {load * 1e12:g} pF: {margin:.1f} deg at {crossing / 1e6:.1f} MHz, "
@@ -193,15 +181,14 @@ def vds_margin(header, netlist, folder, cell, devices, code, qcode, supply):
     lines += [rb.OPTIONS, ".control", "set num_threads=1", "op"]
     text = Path(netlist).read_text()
     kinds = {}
-    for line in subcircuits(text)[f"{cell}_ota"][1]:
-        fields = line.split()
-        if fields and fields[0] in devices:
+    for fields in rb.parse_subckts(text)[f"{cell}_ota"].elements:
+        if fields[0] in devices:
             kinds[fields[0]] = "sg13_lv_pmos" if "sg13_lv_pmos" in fields else "sg13_lv_nmos"
     for device in devices:
         path = f"@n.xdut.xota.{device.lower()}.n{kinds[device]}"
         lines += [f"print {path}[vds] {path}[vdss]"]
     lines += ["rusage all", ".endc", ".end"]
-    output = rb.run(folder, f"{cell}_op", "\n".join(lines) + "\n")
+    output = ngspice_run.run("\n".join(lines) + "\n", folder, f"{cell}_op").log
     worst = (np.inf, "")
     for device in devices:
         path = f"@n.xdut.xota.{device.lower()}.n{kinds[device]}"
@@ -217,11 +204,10 @@ def vds_margin(header, netlist, folder, cell, devices, code, qcode, supply):
 
 def main():
     header, netlist, folder, vdd = rb.environment()
-    rb.write_spiceinit(folder)
     figures = {}
     cpu = 0.0
     for cell in CELLS:
-        code, qcode, searched = trim.search_cell(header, netlist, folder / "trim", cell)
+        code, qcode, searched = trim_search.search_cell(header, netlist, folder / "trim", cell)
         cpu += searched.cpu
         figures[f"{cell}_code"], figures[f"{cell}_qcode"] = code, qcode
         extra_text, devices = broken_cells(Path(netlist).read_text(), cell)
@@ -230,8 +216,7 @@ def main():
         for kind in ("dm", "cm"):
             run_folder = folder / f"{cell}_{kind}"
             run_folder.mkdir(exist_ok=True)
-            rb.write_spiceinit(run_folder)
-            output = rb.run(run_folder, "loop", loop_deck(header, netlist, extra, cell, kind, code, qcode, vdd))
+            output = ngspice_run.run(loop_deck(header, netlist, extra, cell, kind, code, qcode, vdd), run_folder, "loop").log
             cpu += rb.cpu_seconds(output)
             margin, crossing, low = phase_margin(run_folder)
             rb.log(f"{cell} {kind}: unity gain at {crossing / 1e6:.1f} MHz, low-frequency gain {low:.1f}")

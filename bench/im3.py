@@ -13,9 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import ngspice_run  # noqa: E402
 import resbench as rb  # noqa: E402
-import trim  # noqa: E402
+import trim_search  # noqa: E402
 import whole_circuit as wc  # noqa: E402
 
 TONES_HZ = (6.100e6, 6.125e6)
@@ -34,7 +35,7 @@ def gains(header, netlist, folder, code, qcode, supply):
     lines += [rb.OPTIONS, ".control", "set num_threads=1",
               f"ac lin 11 {TONES_HZ[0]} {TONES_HZ[1]}", "let g = abs(v(outp, outn))",
               f"meas ac g1 find g at={TONES_HZ[0]}", f"meas ac g2 find g at={TONES_HZ[1]}", ".endc", ".end"]
-    output = rb.run(folder, "gain", "\n".join(lines) + "\n")
+    output = ngspice_run.run("\n".join(lines) + "\n", folder, "gain").log
     values = rb.read_values(output, ["g1", "g2"])
     return values["g1"], values["g2"]
 
@@ -71,7 +72,7 @@ def idle_current(header, netlist, folder, cell, code, qcode, supply):
     lines += [rb.OPTIONS, ".control", "set num_threads=1",
               "save i(vdd)", "tran 1n 4u", "meas tran idd avg i(vdd) from=2u to=4u",
               "rusage all", ".endc", ".end"]
-    output = rb.run(folder, f"{cell}_idle", "\n".join(lines) + "\n")
+    output = ngspice_run.run("\n".join(lines) + "\n", folder, f"{cell}_idle").log
     return -rb.read_values(output, ["idd"])["idd"], rb.cpu_seconds(output)
 
 
@@ -82,12 +83,11 @@ def tone_level(time, signal, frequency):
 
 def main():
     header, netlist, folder, vdd = rb.environment()
-    rb.write_spiceinit(folder)
-    code, _, searched = trim.search_cell(header, netlist, folder, "res1")
+    code, _, searched = trim_search.search_cell(header, netlist, folder, "res1")
     cpu = searched.cpu
     gain = gains(header, netlist, folder, code, Q_CODE, vdd)
     amplitudes = [OUTPUT_VPP / 2 / value for value in gain]
-    output = rb.run(folder, "twotone", two_tone_deck(header, netlist, code, Q_CODE, vdd, amplitudes))
+    output = ngspice_run.run(two_tone_deck(header, netlist, code, Q_CODE, vdd, amplitudes), folder, "twotone").log
     cpu += rb.cpu_seconds(output)
     idd = -rb.read_values(output, ["idd"])["idd"]
     data = np.loadtxt(folder / "record.txt")

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""trim bench: codes searched at 1.2 V, then centre, Q and the trim's reach at the corner's supply."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import ngspice_run  # noqa: E402
+import resbench as rb  # noqa: E402
+from trim_search import CELLS, Resonator, search_cell  # noqa: E402
+import whole_circuit as wc  # noqa: E402
+
+
+def msb_switch_ohm(header, netlist, folder, cell, supply):
+    """On-resistance of the widest switch on the MSB trim line, alone, from a DC operating point."""
+    widths = {unit.params["wsw"] for unit in wc.trim_units(Path(netlist).read_text(), cell)
+              if unit.bit == rb.TRIM_BITS - 1}
+    worst = 0.0
+    for index, width in enumerate(sorted(widths)):
+        deck = "\n".join([
+            f"{cell} MSB switch {width}", f".include {header}",
+            f"XS a g 0 0 sg13_lv_nmos w={width} l=0.13u",
+            f"VG g 0 {supply}", "VA a 0 1m",
+            ".control", "set num_threads=1", "op",
+            "let ron = 1m / abs(i(va))", "print ron", ".endc", ".end"]) + "\n"
+        output = ngspice_run.run(deck, folder, f"{cell}_msb{index}").log
+        worst = max(worst, rb.read_values(output, ["ron"])["ron"])
+    return worst
+
+
+def main():
+    header, netlist, folder, vdd = rb.environment()
+    figures = {}
+    codes = {}
+    for cell in CELLS:
+        code, qcode, searched = search_cell(header, netlist, folder, cell)
+        search_cpu, search_runs = searched.cpu, searched.runs
+        codes[f"{cell}_code"], codes[f"{cell}_qcode"] = code, qcode
+        corner = searched if abs(vdd - rb.SEARCH_VDD) < 1e-9 else Resonator(header, netlist, folder, cell, vdd)
+        centre, q = corner.measure(code, qcode)
+        figures[f"{cell}_error_pct"] = abs(centre - rb.CENTRE_HZ) / rb.CENTRE_HZ * 100
+        figures[f"{cell}_q"] = q
+        figures[f"{cell}_code"] = code
+        figures[f"{cell}_qcode"] = qcode
+        figures[f"{cell}_supply_shift_pct"] = (centre - searched.measure(code, qcode)[0]) / rb.CENTRE_HZ * 100
+        figures[f"{cell}_qcode_margin"] = min(qcode, 2 ** rb.Q_BITS - 1 - qcode)
+        figures[f"{cell}_search_cpu_s"] = search_cpu
+        figures[f"{cell}_search_runs"] = search_runs
+        neighbour = code + 1 if code < 2 ** rb.TRIM_BITS - 1 else code - 1
+        step = searched.measure(neighbour, qcode)[0] - searched.measure(code, qcode)[0]
+        figures[f"{cell}_step_pct"] = abs(step) / rb.CENTRE_HZ * 100
+        figures[f"{cell}_range_low_pct"] = (searched.measure(0, qcode)[0] / rb.CENTRE_HZ - 1) * 100
+        figures[f"{cell}_range_high_pct"] = (searched.measure(2 ** rb.TRIM_BITS - 1, qcode)[0] / rb.CENTRE_HZ - 1) * 100
+        ohms = msb_switch_ohm(header, netlist, folder, cell, vdd)
+        figures["msb_switch_ohm" if cell == "res1" else f"{cell}_msb_switch_ohm"] = ohms
+        rb.log(f"{cell}: {search_runs} runs and {search_cpu:.1f} s of CPU in the search, "
+               f"{searched.runs} runs at 1.2 V in all")
+    with open(folder / "trim_codes.txt", "w") as handle:
+        for name, value in codes.items():
+            handle.write(f"{name} = {value}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except rb.SimulationError as error:
+        rb.log(str(error))
+        sys.exit(1)

@@ -137,8 +137,8 @@ packages it uses, runs the tests and then `signoff run` on each configuration.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | in | IF input into rppd, common mode at VCM within 30 mV, 0 dBFS = 0.5 V peak differential |
-| REFP, REFN | in | 8 MHz sine, 0.4 V peak differential, common mode at VCM within 30 mV, rising zero crossing at the falling edge of CLK within 1 ns |
+| INP, INN | in | IF input into rppd, common mode at VCM within 30 mV, 0 dBFS = 0.5 V peak differential; up to 0.3 uA DC flows out of each pin (the resonators' common mode sits above VCM, doc/resonator_plan.rst) |
+| REFP, REFN | in | 8 MHz sine, 0.4 V peak differential, common mode at VCM within 30 mV, rising zero crossing at the falling edge of CLK within 1 ns; up to 2 uA DC flows out of each pin |
 | VCM | out | about 0.30 V, common mode for the radio's IF and reference drivers; load at most 20 pF and 2 uA |
 | CLK | in | 8 MHz, 50% duty within 2% |
 | IBIAS | in | 10 uA sunk by the macro; 0 when the radio turns it off |
@@ -154,10 +154,10 @@ packages it uses, runs the tests and then `signoff run` on each configuration.
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level `globand.spice` |
 | rtl/ | the sequencer and its testbench |
-| bench/ | ngspice decks, the command benches of the whole circuit and the OTA start-up bench |
-| scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, trim search, in-loop resonator fit, resonator benches |
-| layout/ | the gdstk script that draws the first resonator (capacitor arrays so far) and its Makefile |
+| bench/ | ngspice decks and the command benches: whole circuit (`loop`, `wake`, `pdown`), resonators (`trim`, `stability`, `im3`, `startup`) |
+| scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, the ngspice runner, the resonator fixture and netlist reader, the in-place trim search, the in-loop resonator fit |
+| layout/ | the gdstk script that draws the first resonator and its Makefile (`make layout`) |
 | flow/ | OpenROAD configuration of the sequencer and its run script |
 | signoff/ | `globand.toml`, the copied limits, the bench lists and `pending` |
 | tests/ | pytest, with `cases/`, `fixtures/` and `faults/` |
-| doc/ | design review, design failures, resonator attempts, plots |
+| doc/ | resonator plan, design review, design failures, resonator attempts, crossed corners, plots |
