@@ -168,10 +168,10 @@ reader then went through the plan for the corners and model work against the bud
      - Trim searched in a fixture that carries the loop's own loads.
      - ``loop`` bench prints each resonator's in-loop centre and Q, fitted from its own run.
      - fixed in the bench, open in part. The fixture is built from the design
-       netlists. In-loop centres from the CI run: -0.070 and -0.051% at tt, -0.140
-       and -0.256% at ss_cold, -0.101 and -0.223% at ss_hot, -0.047 and -0.045% at ff_hot
-       (``loop``), so the second resonator misses 0.15% at ss_cold and ss_hot. The fixture still reads 0.07 to 0.14% above the loop, cause
-       not found (design failures). Listed
+       netlists. In-loop centres from the CI run: -0.015 and -0.066% at tt, -0.212
+       and -0.115% at ss_cold, -0.109 and -0.145% at ss_hot, +0.065 and -0.053% at ff_hot
+       (``loop``), so the first resonator misses 0.15% at ss_cold. The fixture still reads
+       0.03 to 0.10% above the loop, cause not found (design failures). Listed
    * - 11
      - IM3 of res1 is -51.5 dBc at tt and -44.8 at ff_hot, set by the NMOS devices' headroom
        under a 0.3 V common mode. The first stage's load cascode is 93 mV in triode at ff_hot.
@@ -179,9 +179,11 @@ reader then went through the plan for the corners and model work against the bud
      - Low-Vdsat, longer output devices and a first stage whose loads fit under the output
        device's Vgs, up to 5.6 mW for the macro.
      - ``im3`` at every corner, ``stability`` bench's smallest Vds - Vdsat at every corner.
-     - open. A reworked OTA (folded first stage, PMOS output devices) reaches -60.9 dBc at
-       tt and -58.8 to -62.4 at the other corners with settled trim midpoints, and is not
-       adopted yet (resonator attempts). Listed
+     - open in part. The reworked OTA (folded first stage, PMOS output devices, push-pull
+       sinks) is in both resonators, and every OTA device stays 31 mV or more out of triode
+       (``stability``, CI run). IM3 reads -62.6 dBc at tt, -60.4 at ss_cold, -58.9 at ss_hot
+       and -55.4 at ff_hot (``im3``, CI run), set by the output sinks' headroom at the
+       troughs (resonator attempts). Listed
    * - 12
      - The Q trim spans 1/Q of -0.009 to +0.006, but the OTA's own damping at ss_hot needs
        -0.019, so both trims run out. Separately, the ss_hot transient stops at 108.25 us in
@@ -190,10 +192,10 @@ reader then went through the plan for the corners and model work against the bud
      - Q range and OTA spread matched with two codes left at each end. The comparator's latch
        inputs switch only on a resolved decision, so a pair that hangs leaves the last one held.
      - ``trim`` bench's Q-code margin at every corner, ``cmp`` deck, ``loop`` at ss_hot.
-     - comparator fixed: the ss_hot loop runs through (66.2 dB at ss_hot, ``loop``), and the ``cmp`` deck
-       resolves 1 uV and an exact 0 within 3.0 ns at every corner. Q trim open: margin
-       the Q codes sit at an end at ss_hot (both) and at tt and ss_cold
-       (second resonator), ``trim``. Listed
+     - fixed. The ``cmp`` deck resolves 1 uV and an exact 0 within 3.0 ns at every corner,
+       and the loop runs through at every corner. The Q trim leaves 6, 7, 3 and 6 codes at
+       tt, ss_cold, ss_hot and ff_hot for both resonators (``trim``, CI run), and three or
+       more at the crossings (crossed corners)
    * - 13
      - The loop bench takes 51 to 71 CPU-minutes a corner and the whole CI 56 to 83.5 minutes,
        with the model, extraction and mismatch still to come.
@@ -212,7 +214,7 @@ reader then went through the plan for the corners and model work against the bud
      - ``wake`` at every corner.
      - fixed. The ``wake`` bench reads each OTA's tail, output and CMFB currents, the VCM
        buffer's tail and the direct path's current. The StrongARM draws no static current,
-       so the comparator has none to read. Worst 0.51% at ss_cold, the second OTA's output stage (``wake``)
+       so the comparator has none to read. Worst 0.13% at ss_hot (``wake``, CI run)
    * - 15
      - The extraction is flat, with nets renamed and devices renumbered, so benches that look
        up res1's subcircuits by name find nothing and the whole-circuit decks start res1's trim
@@ -244,16 +246,17 @@ reader then went through the plan for the corners and model work against the bud
      - serious
      - The passive arrays of res1 drawn from the start, the OTA placed once its rows hold.
      - none beyond the final CI
-     - in progress. The capacitor arrays are drawn and DRC clean (``make layout``)
+     - in progress. res1 is drawn whole with DRC clean and LVS matched in configurations
+       under build/ (``make layout``); its extraction is not simulated yet
    * - 19
      - Codes are searched at 1.2 V and the centre moves about 0.1% at 1.08 V, so an in-loop
        0.1% at every corner cannot hold.
      - serious
      - 0.1% at tt and 0.15% elsewhere, and the trim bench prints the supply shift.
      - ``trim`` bench's shift at every corner
-     - measured. The ``trim`` bench prints the shift, -0.086 and -0.093%
-       at ss_cold, -0.085 and -0.089% at ss_hot, +0.037 and +0.040% at ff_hot. The in-loop
-       limit is 0.15% away from tt for that reason
+     - measured. The ``trim`` bench prints the shift, -0.083 and -0.072% at ss_cold, -0.076
+       and -0.064% at ss_hot, +0.061 and +0.048% at ff_hot (CI run). The in-loop limit is
+       0.15% away from tt for that reason
    * - 20
      - The resonators' output common mode sits up to 80 mV above VCM, so the DAC quad switches
        lose gate drive: at ss, -40 C, 1.08 V a 1 um NMOS switch reads 9.76 kOhm um at 0.41 V
@@ -281,8 +284,9 @@ reader then went through the plan for the corners and model work against the bud
      - The wake bench reads the common mode itself 2 us after enable; mismatch of the common
        mode to be run with the model's mismatch samples.
      - ``wake`` at every corner; a mismatch run of the output common mode
-     - measured at tt and ff_hot: 1.2 and 2.5 mV (``wake``, private runs wr); offset -13 to
-       +80 mV over the corners (resonator plan). Mismatch not run
+     - measured at every corner: 1.2, 0.3, 0.7 and 2.5 mV at tt, ss_cold, ss_hot and ff_hot
+       (``wake``, CI run); offset -13 to +80 mV over the corners (resonator plan). Mismatch
+       not run
    * - 23
      - DC current now leaves the IF and reference pins (about 0.3 and 2 uA at ff_hot), and an
        AC-coupled driver biased from VCM through 10 kOhm would move the reference common mode
@@ -298,8 +302,8 @@ reader then went through the plan for the corners and model work against the bud
      - moderate
      - Keep the shorting switch's Ron times Cx well below 1/(2 pi fu).
      - ``stability`` in reset at every corner
-     - open, not run. The ``wake`` bench runs through reset at tt and ff_hot with every
-       common mode within 2.5 mV of its settled value 2 us after enable
+     - open, not run. The ``wake`` bench runs through reset at every corner with every
+       common mode within 2.5 mV of its settled value 2 us after enable (CI run)
    * - 25
      - After an overload the capacitively coupled sinks recover with 300 kOhm times Cx, about
        10 to 19 clocks.
@@ -327,7 +331,9 @@ reader then went through the plan for the corners and model work against the bud
      - minor
      - The Q trim's span absorbs it.
      - ``trim`` at the passive crossings
-     - see crossed corners
+     - measured in part. On the final netlists the trim leaves three codes or more at
+       ff_cold, ss_cold_bcs and tt_bcs. The other crossings were run on the netlists before
+       the larger step and left two or more (crossed corners)
    * - 29
      - The plan's sentences on no DC current in path resistors, the comparator at VCM and
        swings counted from VCM no longer hold.

@@ -20,68 +20,67 @@ The loop maps the discrete-time prototype L1(z) = (2z^2+1)/(z^2+1)^2 onto two
 single-amplifier resonators at 6 MHz. The feedback DAC is a passive commutating quad that
 switches the 8 MHz sine reference at its zero crossings, so each feedback pulse is one
 whole sine period and clock jitter moves almost no charge. Excess loop delay is exactly
-half a clock and is taken up by a direct path into the quantizer.
+half a clock and is taken up by a direct path into the quantizer. Each resonator is a
+single-amplifier biquad around a folded two-stage OTA with PMOS output devices and
+push-pull NMOS sinks, with a 9-bit centre trim and a 4-bit differential Q trim
+(doc/resonator_plan.rst).
 
 ## Results
 
 Every figure below comes from the `signoff run signoff/globand.toml` of one `.ci/run` on a
-fresh clone on 2026-12-20, on the schematics with estimated wire loads, at the corner named.
-That whole `.ci/run` took 87 minutes of wall time on eight cores. tt is 1.2 V and 27 C,
+fresh clone on 2026-12-21, on the schematics with estimated wire loads, at the corner named.
+That whole `.ci/run` took 88 minutes of wall time on eight cores. tt is 1.2 V and 27 C,
 ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number
 model does not exist yet, so no model figure is given. Every open item, with its reason, is
 in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 62.1 | 68.4 | 66.2 | 60.4 | schematic, `loop` |
-| Tone gain over 128 clocks (not yet compared with the model) | | 0.09 dB | 0.08 dB | -0.32 dB | 0.00 dB | schematic, `loop` |
-| Closest approach of a resonator output to a rail | at least 0.15 V | 0.29 | 0.26 | 0.30 | 0.25 | schematic, `loop` |
-| Power while converting | at most 7 mW | 2.63 | | | | schematic, `loop` |
-| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.070 | -0.140 | -0.101 | -0.047 | schematic, `loop` |
-| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.051 | -0.256 | -0.223 | -0.045 | schematic, `loop` |
-| Q inside the loop, first and second resonator (fitted) | abs at least 200 | -644, -279 | -881, -267 | 154, 293 | 3870, 657 | schematic, `loop` |
-| First resonator centre after trim, in the fixture | within 0.3% | 0.012 | 0.054 | 0.035 | 0.017 | schematic, `trim` (1) |
-| Second resonator centre after trim, in the fixture | within 0.3% | 0.045 | 0.139 | 0.112 | 0.072 | schematic, `trim` |
-| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.086, -0.093 | -0.085, -0.089 | +0.037, +0.040 | schematic, `trim` (%) |
-| Q codes left at the nearer end (first, second) | at least 2 | 3, 0 | 3, 0 | 0, 0 | 3, 7 | schematic, `trim` |
-| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -48.7 | no value (2) | -49.3 | -45.0 | schematic, `im3` (1) |
-| Phase margin, differential loops (first, second) | at least 45 deg | 56.7, 57.3 | 58.5, 59.1 | 64.1, 64.6 | 54.2, 55.0 | schematic, `stability` |
-| Phase margin, common-mode loops (first, second) | at least 45 deg | 59.2, 59.1 | 62.1, 62.1 | 58.5, 58.4 | 55.7, 55.5 | schematic, `stability` |
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 71.1 | 65.0 | 63.6 | 66.0 | schematic, `loop` |
+| Tone gain over 128 clocks (not yet compared with the model) | | 0.14 dB | -0.16 dB | -0.15 dB | 0.08 dB | schematic, `loop` |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.25 | 0.21 | 0.26 | 0.24 | schematic, `loop` |
+| Power while converting | at most 7 mW | 4.01 | 3.22 | 3.44 | 4.79 | schematic, `loop` |
+| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.015 | -0.212 | -0.109 | +0.065 | schematic, `loop` |
+| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.066 | -0.115 | -0.145 | -0.053 | schematic, `loop` |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | -635, -379 | 333, 473 | 257, 184 | -895, -788 | schematic, `loop` |
+| First resonator centre after trim, in the fixture | within 0.3% | 0.017 | 0.134 | 0.046 | 0.110 | schematic, `trim` (1) |
+| Second resonator centre after trim, in the fixture | within 0.3% | 0.004 | 0.027 | 0.053 | 0.042 | schematic, `trim` |
+| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.083, -0.072 | -0.076, -0.064 | +0.061, +0.048 | schematic, `trim` (%) |
+| Q codes left at the nearer end (first, second) | at least 2 | 6, 6 | 7, 7 | 3, 3 | 6, 6 | schematic, `trim` |
+| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -62.6 | -60.4 | -58.9 | -55.4 | schematic, `im3` (1) |
+| Phase margin, differential loops (first, second) | at least 45 deg | 65.3, 60.0 | 64.8, 59.8 | 70.6, 66.1 | 65.0, 59.4 | schematic, `stability` |
+| Phase margin, common-mode loops (first, second) | at least 45 deg | 60.9, 57.9 | 62.9, 60.4 | 60.1, 57.4 | 56.8, 53.3 | schematic, `stability` |
 | Phase margin of the VCM buffer, 0 to 20 pF | at least 45 deg | 81.7 | 78.3 | 80.4 | 81.9 | schematic, `stability` |
-| Smallest Vds - Vdsat in each OTA (first, second) | at least 0 V | 0.023, 0.023 | 0.018, 0.018 | 0.004, 0.004 | -0.093, -0.093 | schematic, `stability` |
-| OTA back at its operating point after both outputs at VDD | at most 2 us | 0.04, 0.04 | latched (3) | latched (3) | 0.04, 0.04 | schematic, `startup` |
+| Smallest Vds - Vdsat in each OTA (first, second) | at least 0 V | 0.101, 0.101 | 0.052, 0.052 | 0.031, 0.031 | 0.073, 0.073 | schematic, `stability` |
+| OTA back at its operating point after both outputs at VDD | at most 2 us | 0.60, 0.44 | 0.85, 0.64 | 0.64, 0.49 | 0.44, 0.31 | schematic, `startup` |
 | Comparator decision valid, inputs of 1 mV down to 0 | at most 20 ns | 1.50 | 3.04 | 2.48 | 1.06 | schematic, `cmp` |
-| Supply current powered down, IBIAS off | at most 5 uA | | | | 2.71 | schematic, `pdown` |
-| Common-mode error 2 us after enable | at most 10 mV | 7.4 | 2.8 | 7.6 | 12.5 | schematic, `wake` |
-| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.12 | 0.51 | 0.27 | 0.18 | schematic, `wake` |
+| Supply current powered down, IBIAS off | at most 5 uA | | | | 4.02 | schematic, `pdown` |
+| Common-mode error 2 us after enable | at most 10 mV | 1.2 | 0.3 | 0.7 | 2.5 | schematic, `wake` |
+| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.08 | 0.09 | 0.13 | 0.10 | schematic, `wake` |
 | READY after enable | 24 clocks | 24 | 24 | 24 | 24 | schematic, `wake` |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus, `seq` |
 | Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
 
-(1) The specification judges these rows on the first resonator's extracted layout, which is
-not drawn whole yet, so the figures are from its schematic. (2) At ss_cold the two-tone run
-started the OTA in its second state and its tones came out at 0.1 mVpp, so the bench gives
-no figure. It printed -126.7 dBc in this run, and a rerun at ss_cold after the bench learnt
-to refuse such a run stops with tones of 0.1 mVpp and res1 at 213 uA (`signoff sim ... im3
---corner ss_cold`). (3) The
-OTA stays with both outputs near 1.07 V (doc/design_failures.rst).
+(1) The specification judges these rows on the first resonator's extracted layout. res1 is
+drawn whole, but its extraction is not simulated yet (its wiring still adds 42.8 pF), so the
+figures are from its schematic.
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
 quads with their switches held in one state, the wire loads of the core, the direct path's
 summing resistors and the next resonator's input resistor, all read from the design
 netlists. Each loop run then fits both resonators' centre and Q from its own record (the
 outputs sampled at the clock edges against the decisions and the tone, `scripts/inloop_fit.py`).
-Inside the loop both resonators still sit 0.07 to 0.14% below what the fixture reads at the
-same codes, and the cause has not been found.
+Inside the loop both resonators sit 0.03 to 0.10% below what the fixture reads at the same
+codes and supply, and the cause has not been found. At ss_cold the first resonator adds that
+gap to a search residual of half a step and a supply shift of -0.083%, and misses 0.15%.
 
-The pdown figure at ff_hot splits into 0.72 uA of logic and 1.99 uA of analog current. The
+The pdown figure at ff_hot splits into 0.72 uA of logic and 3.29 uA of analog current. The
 comparator deck (`cmp`) runs five comparators side by side with inputs of 1 mV, 100 uV,
 10 uV, 1 uV and 0 after either previous decision. At every corner each one gives valid
-levels well before the retiming edge, and at the crossings fast and hot at 1.08 V and slow
-and cold at 1.32 V it resolves within 1.6 ns (runs while designing). The DAC, direct-path
-and bias decks (`rfdac`, `eldac`, `bias`) have no row, so CI does not run them. They were
-run once at tt while designing: each DAC path's pulse amplitude is within 0.01% of V_REF/R,
-the direct path steps the summing node by -27.3 mV, and VCM is 0.300 V.
+levels well before the retiming edge. The DAC, direct-path and bias decks (`rfdac`,
+`eldac`, `bias`) have no row, so CI does not run them. Every resonator, comparator, DAC,
+bias and power-down bench was also run once at eight crossings of supply, temperature and
+passive corner (doc/crossed_corners.rst).
 
 The loop deck runs with `set xtrtol=7`, because the co-simulated sequencer makes ngspice
 force trtol to 1. Over 312 clocks at tt it took 119 time points and 478 Newton iterations a
@@ -90,25 +89,25 @@ without it to 0.004% and 3% (1326 against 1848 CPU-seconds on a loaded machine, 
 `loop_tt_short_xtrtol` and `loop_tt_short` of `bench/loop.py --clocks 312`). The decisions
 part after about a hundred clocks, as two runs of a 1-bit loop do.
 
-CPU time of each bench in the run above, one ngspice thread, with every core busy:
+Wall time of each bench in the run above, one ngspice thread a run, with every core busy:
 
 | Bench | Time a corner |
 |---|---|
-| `loop`, 1080 clocks with the in-place trim search (about 2 minutes of it) | 66 to 78 min |
-| `im3` with its trim search | 14 to 19 min |
-| `wake` (settled run and wake-up run) | 11 to 13 min |
-| `pdown` (ff_hot) | 3.8 min |
-| `trim` | 1.1 to 3.7 min |
-| `stability` with its trim search and the VCM buffer | 0.7 to 3.1 min |
-| `cmp`, `startup` | about 1.5 min, under 1.3 min |
-| `seq`, `flow` | under 1 s, 1.7 min |
+| `loop`, 1080 clocks with the in-place trim search (about 1 to 3 minutes of it) | 71 to 81 min |
+| `im3` with its trim search | 18 to 19 min |
+| `wake` (trim search, settled run and wake-up run) | 14 to 17 min |
+| `pdown` (ff_hot) | 3.6 min |
+| `trim` | 0.8 to 3.5 min |
+| `stability` with its trim search and the VCM buffer | 0.7 to 3.4 min |
+| `cmp`, `startup` | about 1.2 min, under 1.5 min |
+| `seq`, `flow` | under 1 s, 1.8 min |
 
 The loop bench misses its budget of 45 CPU-minutes a corner, and the whole run its 75
-minutes. The loop deck takes 117 to 119 time points and 453 to 483 Newton iterations a
-clock at every corner, so the time a clock (3.7 to 4.3 s) is set by the PSP device loads
-with all eight cores busy. The first cut's deck, without xtrtol, was recorded at 51
-CPU-minutes at tt (2.8 s a clock), so the machine itself runs this deck about twice as slowly
-when every core is busy.
+minutes. The loop deck takes 117 to 119 time points and 464 to 514 Newton iterations a
+clock at every corner (run above), so the time a clock
+(about 4 s) is set by the PSP device loads with all eight cores busy. The first cut's deck,
+without xtrtol, was recorded at 51 CPU-minutes at tt (2.8 s a clock), so the machine itself
+runs this deck about twice as slowly when every core is busy.
 
 ## Use
 
