@@ -9,7 +9,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import resbench as rb  # noqa: E402
 import ngspice_run  # noqa: E402
-from ngspice_run import child_cpu_s  # noqa: E402
 import whole_circuit as wc  # noqa: E402
 
 CELLS = ("res1", "res2")
@@ -47,10 +46,9 @@ class Resonator:
     def measure(self, code, qcode):
         key = (code, qcode)
         if key not in self.cache:
-            before = child_cpu_s()
-            output = ngspice_run.run(ac_deck(self.header, self.netlist, self.cell, code, qcode, self.supply),
-                                     self.folder, "ac").log
-            self.cpu += child_cpu_s() - before
+            run = ngspice_run.run(ac_deck(self.header, self.netlist, self.cell, code, qcode, self.supply),
+                                  self.folder, "ac")
+            self.cpu += run.cpu_s
             data = np.loadtxt(self.folder / "sweep.txt")
             if data.ndim != 2 or len(data) < 100:
                 raise rb.SimulationError(f"{self.cell}: no AC data at code {code}")
