@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml signoff/benches_%.toml,$(wildcard signoff/*
 
 .PHONY: setup all seq seq-sim flow mapping tables layout test signoff pilot clean
 
-all: seq mapping tables
+all: seq mapping tables layout
 
 # Python packages that the scripts and tests import
 setup:
@@ -55,9 +55,9 @@ build/mapping.json: scripts/mapping.py scripts/spectrum.py
 	mkdir -p build
 	$(PYTHON) scripts/mapping.py > $@
 
-# first resonator's capacitor arrays, drawn and checked with the kit's DRC deck
+# first resonator, drawn, and its netlist without the estimated wire loads for LVS
 layout:
-	$(MAKE) -C layout all drc
+	$(MAKE) -C layout all
 
 test: all
 	$(PYTHON) -m pytest -q tests

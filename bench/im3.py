@@ -31,7 +31,7 @@ STEP_S = 1e-9
 
 def gains(header, netlist, folder, code, qcode, supply):
     lines = ["res1 gain at the tones", f".include {header}", f".include {netlist}"]
-    lines += rb.fixture("res1", code, qcode, supply)
+    lines += rb.fixture("res1", code, qcode, supply, cells=rb.CellNetlist.read(netlist, "res1"))
     lines += [rb.OPTIONS, ".control", "set num_threads=1",
               f"ac lin 11 {TONES_HZ[0]} {TONES_HZ[1]}", "let g = abs(v(outp, outn))",
               f"meas ac g1 find g at={TONES_HZ[0]}", f"meas ac g2 find g at={TONES_HZ[1]}", ".endc", ".end"]
@@ -42,7 +42,7 @@ def gains(header, netlist, folder, code, qcode, supply):
 
 def two_tone_deck(header, netlist, code, qcode, supply, amplitudes):
     lines = ["res1 two-tone", f".include {header}", f".include {netlist}"]
-    fixture = rb.fixture("res1", code, qcode, supply, drive=False)
+    fixture = rb.fixture("res1", code, qcode, supply, drive=False, cells=rb.CellNetlist.read(netlist, "res1"))
     fixture = [line for line in fixture if not line.startswith(("VIP ", "VIN "))]
     # each side carries half of the differential amplitude, N in antiphase
     first, second = (amplitude / 2 for amplitude in amplitudes)
@@ -68,7 +68,7 @@ def two_tone_deck(header, netlist, code, qcode, supply, amplitudes):
 
 def idle_current(header, netlist, folder, cell, code, qcode, supply):
     lines = [f"{cell} idle current", f".include {header}", f".include {netlist}"]
-    lines += rb.fixture(cell, code, qcode, supply, drive=False)
+    lines += rb.fixture(cell, code, qcode, supply, drive=False, cells=rb.CellNetlist.read(netlist, cell))
     lines += [rb.OPTIONS, ".control", "set num_threads=1",
               "save i(vdd)", "tran 1n 4u", "meas tran idd avg i(vdd) from=2u to=4u",
               "rusage all", ".endc", ".end"]
@@ -116,8 +116,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rb.SimulationError as error:
-        rb.log(str(error))
-        sys.exit(1)
+    rb.run_bench(main)

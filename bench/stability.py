@@ -72,7 +72,7 @@ def broken_cells(text, cell):
 
 def loop_deck(header, netlist, extra, cell, kind, code, qcode, supply):
     lines = [f"{cell} {kind} loop gain", f".include {header}", f".include {netlist}", f".include {extra}"]
-    lines += trim_fixture(cell, code, qcode, supply, kind)
+    lines += trim_fixture(cell, code, qcode, supply, kind, rb.CellNetlist.read(netlist, cell))
     if kind == "dm":
         # the N-side sources are turned round, so both sides inject in antiphase with acmag=1
         lines += ["VLP OUTP OAP dc 0 ac 1", "VLN OAN OUTN dc 0 ac 1",
@@ -95,8 +95,8 @@ def loop_deck(header, netlist, extra, cell, kind, code, qcode, supply):
     return "\n".join(lines) + "\n"
 
 
-def trim_fixture(cell, code, qcode, supply, kind):
-    lines = rb.fixture(cell, code, qcode, supply, drive=False)
+def trim_fixture(cell, code, qcode, supply, kind, cells):
+    lines = rb.fixture(cell, code, qcode, supply, drive=False, cells=cells)
     dut = lines[-1].split()
     extra = ["OAP", "OAN"] if kind == "dm" else ["CMS", "CMG"]
     lines[-1] = " ".join(dut[:-1] + extra + [f"{cell}_{kind}"])
@@ -177,7 +177,7 @@ def vcm_buffer_margin(header, netlist, folder, supply):
 
 def vds_margin(header, netlist, folder, cell, devices, code, qcode, supply):
     lines = [f"{cell} operating point", f".include {header}", f".include {netlist}"]
-    lines += rb.fixture(cell, code, qcode, supply, drive=False)
+    lines += rb.fixture(cell, code, qcode, supply, drive=False, cells=rb.CellNetlist.read(netlist, cell))
     lines += [rb.OPTIONS, ".control", "set num_threads=1", "op"]
     text = Path(netlist).read_text()
     kinds = {}
@@ -227,13 +227,8 @@ def main():
     figures["vcm_pm_deg"], seconds = vcm_buffer_margin(header, netlist, folder, vdd)
     cpu += seconds
     rb.log(f"ngspice time {cpu:.1f} s")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    rb.print_figures(figures, ".4g")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rb.SimulationError as error:
-        rb.log(str(error))
-        sys.exit(1)
+    rb.run_bench(main)

@@ -65,13 +65,8 @@ def main():
         recovered, final = recovery_us(np.loadtxt(run_folder / "startup.txt"))
         rb.log(f"{cell}: output common mode {final:.3f} V after release")
         figures[f"{cell}_recovered_us"] = recovered
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    rb.print_figures(figures, ".3f")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rb.SimulationError as error:
-        rb.log(str(error))
-        sys.exit(1)
+    rb.run_bench(main)

@@ -8,15 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import ngspice_run  # noqa: E402
 import resbench as rb  # noqa: E402
 from trim_search import CELLS, Resonator, search_cell  # noqa: E402
-import whole_circuit as wc  # noqa: E402
 
 
 def msb_switch_ohm(header, netlist, folder, cell, supply):
     """On-resistance of the widest switch on the MSB trim line, alone, from a DC operating point."""
-    widths = {unit.params["wsw"] for unit in wc.trim_units(Path(netlist).read_text(), cell)
+    widths = {f"{unit.switch_width:.6g}" for unit in rb.CellNetlist.read(netlist, cell).trim_units(rb.TRIM_BITS)
               if unit.bit == rb.TRIM_BITS - 1}
     worst = 0.0
-    for index, width in enumerate(sorted(widths)):
+    for index, width in enumerate(sorted(widths, key=float)):
         deck = "\n".join([
             f"{cell} MSB switch {width}", f".include {header}",
             f"XS a g 0 0 sg13_lv_nmos w={width} l=0.13u",
@@ -32,7 +31,9 @@ def main():
     header, netlist, folder, vdd = rb.environment()
     figures = {}
     codes = {}
-    for cell in CELLS:
+    # a cell's own configuration gives only that cell
+    present = rb.parse_subckts(Path(netlist).read_text())
+    for cell in [cell for cell in CELLS if cell in present]:
         code, qcode, searched = search_cell(header, netlist, folder, cell)
         search_cpu, search_runs = searched.cpu, searched.runs
         codes[f"{cell}_code"], codes[f"{cell}_qcode"] = code, qcode
@@ -58,13 +59,8 @@ def main():
     with open(folder / "trim_codes.txt", "w") as handle:
         for name, value in codes.items():
             handle.write(f"{name} = {value}\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    rb.print_figures(figures, ".6g")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rb.SimulationError as error:
-        rb.log(str(error))
-        sys.exit(1)
+    rb.run_bench(main)

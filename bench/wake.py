@@ -119,7 +119,7 @@ def main():
     header, cells = ngspice_run.header_and_cells()
 
     # the codes that the radio would load at this corner, since mid codes leave the loop detuned
-    codes, _ = trim_search.searched_codes(folder / "trim")
+    codes, found = trim_search.searched_codes(folder / "trim")
     text, names = settled_deck(header, cells, codes, vdd)
     settled_run = ngspice_run.run(text, folder, "settled")
     settled = wc.read_wrdata(folder / "settled_wave.txt", names)
@@ -160,7 +160,9 @@ def main():
     print(f"trim2_code = {codes.trim2}")
     print(f"qtrim1_code = {codes.qtrim1}")
     print(f"qtrim2_code = {codes.qtrim2}")
-    print(f"cpu_s = {wake_run.cpu_s + settled_run.cpu_s:.1f}")
+    search_cpu = found["res1_search_cpu_s"] + found["res2_search_cpu_s"]
+    print(f"search_cpu_s = {search_cpu:.1f}")
+    print(f"cpu_s = {search_cpu + wake_run.cpu_s + settled_run.cpu_s:.1f}")
     return 0
 
 

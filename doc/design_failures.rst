@@ -260,3 +260,33 @@ time step collapsing at 41.75 us, on a rising clock edge 334 clocks in (private 
 after 55 CPU-minutes. The deck saves its waveforms only at the end, so the cause was not
 seen. The design that followed was run again at every corner (see the README for the
 result).
+
+Resonators read low inside the loop
+-----------------------------------
+
+The loop bench's fit put both resonators 0.03 to 0.10% below the trim fixture's AC figure at
+the same codes and supply, and res1 at ss_cold 0.21% low against a limit of 0.15%. The
+fixture is an AC analysis and has no time step. The loop deck runs Gear's second order with a
+2 ns largest step, and steps of that size cover nine tenths of every clock (accepted time
+points of the CI run's ss_cold deck). Gear's second order lowers a resonance by about
+(w h)^2 / 3, which is 0.19% at 6 MHz and 2 ns, while the trapezoidal rule lowers it by
+(w h)^2 / 12, 0.05%, and adds no damping. Over 312 clocks at ss_cold with the same codes,
+res1 read -0.239% with Gear and -0.103% with the trapezoidal rule, and res2 -0.136% and
+-0.020%, against -0.134% and -0.027% in the fixture (private runs numint/nbase and
+numint/ntrap2). With a 1 ns largest step the trapezoidal rule read -0.081% and +0.019%
+(numint/ntrap1), so about 0.05% of step error is left at 2 ns, as expected. The
+trapezoidal run at 2 ns also took 15% less CPU than Gear (1189 against 1394 s).
+
+The whole loop did not run through with the trapezoidal rule. At tt it stopped at 14.88 us
+and at ss_cold at 52.50 us, each time with the step too small less than 2 ns after a rising
+clock edge (numint/full_tt, numint/full_ss_cold). A rerun of the tt deck that saved every
+node from 14.869 us (numint/diag_tt) shows the internal gate nodes of the PSP devices in the
+DAC's clock gate and retiming flip-flops ringing from step to step with a falling amplitude
+(clk_retime +0.032, -0.012, +0.008 V), the trapezoidal rule's known ringing on stiff nodes,
+until Newton failed. A Gear run with a 1 ns largest step also stopped, at 30.1 us at
+ss_cold (numint/ngear1), and a clock source without breakpoints stopped at 28.5 ns
+(numint/nsmooth). Gear's third order, which errs by 0.001% in frequency at 2 ns, took
+about 2.5 times the CPU a clock (127 clocks in the time that the second order ran 312,
+numint/nmax3) and was stopped. The loop deck stays on Gear's second order with a 2 ns
+largest step, so its in-loop
+centres read 0.12 to 0.14% below what the trapezoidal rule gives over the same 312 clocks.

@@ -112,8 +112,11 @@ test or run that covers it, and its status. Figures name the run that made them.
        the layout fault in it, and whole-circuit benches on the netlist extracted in the
        same run.
      - ``signoff/res1.toml``, once the layout is drawn.
-     - not built yet. The capacitor arrays are drawn and DRC clean, the rest of res1 is not,
-       listed in ``signoff/pending``
+     - fixed in part. ``signoff/res1.toml`` runs DRC, LVS and the extraction of the drawn
+       res1, and LVS catches the planted fault ``res1_trim_gates_swapped``. Its centre row
+       runs the trim bench on the extraction, which misses by far because of the arrays'
+       wiring (first resonator layout). The whole-circuit benches still run the schematic,
+       listed
    * - R2
      - The IF lies in the second Nyquist zone, so the bitstream's spectrum is inverted. A
        radio that mixes with 1, -j, -1, j decodes 6.010 MHz at -10 kHz, and every row
@@ -170,8 +173,12 @@ reader then went through the plan for the corners and model work against the bud
      - fixed in the bench, open in part. The fixture is built from the design
        netlists. In-loop centres from the CI run: -0.015 and -0.066% at tt, -0.212
        and -0.115% at ss_cold, -0.109 and -0.145% at ss_hot, +0.065 and -0.053% at ff_hot
-       (``loop``), so the first resonator misses 0.15% at ss_cold. The fixture still reads
-       0.03 to 0.10% above the loop, cause not found (design failures). Listed
+       (``loop``), so the first resonator misses 0.15% at ss_cold. The loop deck's Gear
+       integration reads each resonance 0.12 to 0.14% below the trapezoidal rule at 2 ns
+       steps, and the trapezoidal rule rings on stiff gate nodes and stopped the loop at tt
+       and ss_cold (design failures, runs numint). The fixture's own operating point leaves
+       the trim midpoints short of DC, which reads res1 0.09% low at tt (run ext/settled).
+       Listed
    * - 11
      - IM3 of res1 is -51.5 dBc at tt and -44.8 at ff_hot, set by the NMOS devices' headroom
        under a 0.3 V common mode. The first stage's load cascode is 93 mV in triode at ff_hot.

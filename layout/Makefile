@@ -9,10 +9,13 @@ BUILD = ../build/layout
 PCELLS = $(BUILD)/pcells
 NETLIST ?= ../design/res1.spice
 TOP ?= res1
+# KLayout runs side by side for the PCells, each with its own TMPDIR, where the kit's
+# PCell library writes its preprocessed modules under fixed names
+JOBS ?= $(shell nproc)
 
 .PHONY: all passive drc png clean FORCE
 
-all: $(BUILD)/res1.gds
+all: $(BUILD)/res1.gds $(BUILD)/res1_drawn.spice
 
 passive: $(BUILD)/res1_passive.gds
 
@@ -29,14 +32,17 @@ $(BUILD)/netlist: FORCE
 $(PCELLS)/list: res1.py $(NETLIST) $(BUILD)/netlist
 	mkdir -p $(PCELLS)
 	$(PYTHON) res1.py --netlist $(NETLIST) --list > $@.new
-	while read name kind params; do \
-	  test -f $(PCELLS)/$$name.gds || klayout -zz -r pcell.py -rd cell=$$kind -rd name=$$name -rd params="$$params" \
-	    -rd out=$(PCELLS)/$$name.gds || exit 1; \
-	done < $@.new
+	xargs -P $(JOBS) -L 1 sh -c 'test -f $(PCELLS)/$$0.gds && exit 0; scratch=$$(mktemp -d); \
+	  TMPDIR=$$scratch klayout -zz -r pcell.py -rd cell=$$1 -rd name=$$0 -rd params="$$2" -rd out=$(PCELLS)/$$0.gds; \
+	  status=$$?; rm -rf $$scratch; exit $$status' < $@.new
 	mv $@.new $@
 
 $(BUILD)/res1.gds: res1.py $(BUILD)/cmim_unit.gds $(PCELLS)/list
 	$(PYTHON) res1.py --cmim $(BUILD)/cmim_unit.gds --pcells $(PCELLS) --netlist $(NETLIST) --out $@
+
+# res1's netlist as LVS sees it, without the estimated wire loads, which are ideal capacitors
+$(BUILD)/res1_drawn.spice: $(NETLIST) $(BUILD)/netlist
+	sed '/^\* estimated wire loads/,/^\.ends res1$$/{/^\.ends/!d}' $(NETLIST) > $@
 
 # res1 without its OTA, the OTA's nets on pins, for LVS of the passive part alone
 $(BUILD)/res1_passive.gds: res1.py $(BUILD)/cmim_unit.gds $(PCELLS)/list

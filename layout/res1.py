@@ -10,16 +10,15 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 PIN, TEXT = 2, 25
 BOUNDARY = (189, 0)
 
-# Unit pitch. Across the row it is set by the top-plate strap and the TopMetal1 space (1.64 um),
-# and the row is taller than the units need so that its Metal4 tracks can sit far apart.
-PITCH_X, PITCH_Y = 5.16, 4.28
+# Unit pitch. Across the row it is set by the top-plate strap and the TopMetal1 space (1.64 um).
+# The rows of plates are 2.2 um apart for the tracks that two rows share. At a pitch of 4.28 um
+# the trim pairs' wiring was 20% higher.
+PITCH_X, PITCH_Y = 5.16, 5.0
 COLUMNS = 59
 BITS = 9
 
-# Metal4 tracks of each row, one for each net that the row uses, spread over the row. The
-# highest one leaves its Metal5 landing 0.24 um below the next row's plates.
-TRACK_Y0, TRACK_PITCH, WIRE = -0.55, 0.41, 0.2
-TRACK_TOP = PITCH_Y - 1.14
+# Metal3 tracks of each row, one for each net that the row uses
+WIRE = 0.2
 BUS_SPACE, BUS_PER_UNIT, BUS_MAX = 0.6, 0.011, 10.0
 UNITS = {}
 
@@ -41,9 +40,19 @@ def rect(cell, x0, y0, x1, y1, layer):
 
 
 def track_y(track, count):
-    # Tracks are spread as far apart as the row allows, since their side coupling dominates the wiring load.
-    pitch = TRACK_PITCH if count < 2 else max(TRACK_PITCH, (TRACK_TOP - TRACK_Y0) / (count - 1))
-    return snap(TRACK_Y0 + track * int(pitch / GRID) * GRID)
+    # The end tracks lie in the middle of the gap between two rows of plates, where the facing
+    # tracks of both rows carry one net and coincide. The others run under the plates.
+    gap = PITCH_Y - 2.8
+    if count < 2:
+        return 0.6
+    if track == 0:
+        return snap(-0.6 - gap / 2 - WIRE / 2)
+    if track == count - 1:
+        return snap(2.2 + gap / 2 - WIRE / 2)
+    if count == 3:
+        return snap(0.7 - WIRE / 2)
+    low, high = -0.35, 1.95 - WIRE
+    return snap(low + (track - 1) * (high - low) / (count - 3))
 
 
 # netlist
@@ -563,23 +572,33 @@ def ota_blocks(library, kit, netlist, rename):
 
 def unit_cell(library, cmim, top_track, bottom_track, count):
     # The top plate comes out through a TopMetal1 strap and a Metal5 landing beside the
-    # bottom plate, so both plates reach any Metal4 track of the row and every unit is the same.
+    # bottom plate, so both plates reach any track of the row and every unit is the same.
     cell = library.new_cell(f"res1_unit_t{top_track}_b{bottom_track}_of{count}")
     cell.add(gdstk.Reference(cmim))
-    # The landing keeps 0.54 um from the bottom plate, because at the minimum space their side
-    # coupling added about 0.3 fF to every 4.1 fF unit.
+    # The landing is only as large as its TopVia1 needs and keeps 0.54 um from the bottom plate.
+    # A landing as tall as the plate added 0.2 fF between the plates of every unit.
     rect(cell, 0.17, -0.02, 3.68, 1.62, TOPMETAL1)
-    rect(cell, 2.74, -0.6, 3.36, 2.2, METAL5)
+    rect(cell, 2.74, 0.49, 3.36, 1.11, METAL5)
     rect(cell, 2.84, 0.59, 3.26, 1.01, TOPVIA1)
     y = track_y(top_track, count)
-    rect(cell, 2.955, y + 0.005, 3.145, y + 0.195, VIA4)
-    if y + 0.3 > 2.2:
-        rect(cell, 2.74, 2.2, 3.36, y + 0.3, METAL5)
+    via_down(cell, 2.955, y)
+    rect(cell, 2.905, min(y - 0.045, 0.49), 3.195, max(y + 0.245, 1.11), METAL5)
+
+    # bottom plate down to its track, or out to one in the gap between rows
     y = track_y(bottom_track, count)
-    rect(cell, -0.5, y + 0.005, -0.31, y + 0.195, VIA4)
-    if y + 0.3 > 2.2:
-        rect(cell, -0.6, 2.2, -0.2, y + 0.3, METAL5)
+    via_down(cell, -0.5, y)
+    if y + 0.245 > 2.2:
+        rect(cell, -0.6, 2.2, -0.2, y + 0.245, METAL5)
+    if y - 0.045 < -0.6:
+        rect(cell, -0.6, y - 0.045, -0.2, -0.6, METAL5)
     return cell
+
+
+def via_down(cell, x, y):
+    # Via4 and Via3 on one spot, from a plate's Metal5 to its Metal3 track
+    rect(cell, x, y + 0.005, x + 0.19, y + 0.195, VIA4)
+    rect(cell, x - 0.05, y - 0.15, x + 0.24, y + 0.35, METAL4)
+    rect(cell, x, y + 0.005, x + 0.19, y + 0.195, VIA3)
 
 
 def spread(counts, length):
@@ -666,8 +685,8 @@ def plan_rows(grid, rows, nets, load):
                     order.append(net)
                 load[net] = load.get(net, 0) + 1
             plates[column] = (top_net, bottom_net)
-        # Every other row is upside down, so the tracks that face across a row boundary carry one
-        # net, or are both VSS where a row of one side meets a row of the other.
+        # Every other row takes its tracks in reverse order, so the end track that two rows share
+        # carries one net, or VSS where a row of one side meets a row of the other.
         ranked = sorted(order, key=lambda net: track_rank(net, nets), reverse=row % 2 == 0)
         tracks = {net: track for track, net in enumerate(ranked)}
         assert len(tracks) <= 7, f"row {row} needs {len(tracks)} tracks"
@@ -702,13 +721,16 @@ def draw_array(library, top, cmim, name, origin_y, plan, buses):
         for column, key in kinds.items():
             array.add(gdstk.Reference(unit(key), ((column + 1) * PITCH_X, y)))
 
-        # Metal4 tracks from their first unit out to their Metal3 buses. A track running the
-        # whole row couples to its neighbours far more than a trim unit's own 4 fF.
+        # Tracks run in Metal3, because in Metal4, one via below the plates, they coupled to them
+        # far more. They change to Metal4 past the last column to cross the buses.
+        edge = (COLUMNS + 1) * PITCH_X + 3.66
         for net, track in tracks.items():
             x, _ = buses[net]
             y0 = y + track_y(track, len(tracks))
             first = min(column for column, pair in kinds.items() if track in pair[:2])
-            rect(top, (first + 1) * PITCH_X - 0.6, y0, x + WIRE + 0.05, y0 + WIRE, METAL4)
+            rect(top, (first + 1) * PITCH_X - 0.6, y0, edge + 0.24, y0 + WIRE, METAL3)
+            rect(top, edge, y0 + 0.005, edge + 0.19, y0 + 0.195, VIA3)
+            rect(top, edge - 0.05, y0, x + WIRE + 0.05, y0 + WIRE, METAL4)
             rect(top, x + 0.005, y0 + 0.005, x + 0.195, y0 + 0.195, VIA3)
             ends[net] = max(ends.get(net, 0), y0 + WIRE + 0.05)
     top.add(gdstk.Reference(array))

@@ -1,4 +1,4 @@
-"""Shared pieces of the resonator benches: run folders, fixtures and the netlist reader."""
+"""Shared pieces of the resonator benches: run folders, fixtures and the loop's loads."""
 
 import os
 import re
@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cell_netlist import MOS_MODELS, CellNetlist, Subckt, element_nodes, parse_subckts, read_subckts  # noqa: F401
 from ngspice_run import SimulationError  # noqa: F401, the benches catch it as rb.SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,20 @@ OPTIONS = ".option reltol=1e-4 method=gear itl1=400 gminsteps=20"
 
 def log(message):
     sys.stderr.write(message + "\n")
+
+
+def print_figures(figures, form):
+    for name, value in figures.items():
+        print(f"{name} = {value:{form}}")
+
+
+def run_bench(main):
+    """A failed simulation ends the bench with status 1 and its message on stderr."""
+    try:
+        main()
+    except SimulationError as error:
+        log(str(error))
+        sys.exit(1)
 
 
 def pdk_root():
@@ -55,64 +70,11 @@ def bit_sources(prefix, pins, value, supply):
     return lines
 
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVE_MODELS = ("rppd", "cap_cmim")
 RESONATORS = ("res1", "res2")
 LOAD_PORTS = ("XP", "XN", "MP", "MN", "OUTP", "OUTN")
 # the quads and the direct path held in one state: DP high, DN low
 STATIC_NETS = {"vdd": "VDD", "vss": "0", "dp": "VDD", "dn": "0", "vcm": "VCM", "refp": "REFP", "refn": "REFN"}
-
-
-class Subckt:
-    def __init__(self, name, ports):
-        self.name, self.ports = name, ports
-        self.elements = []
-        self.text = []
-
-
-def read_subckts(path):
-    return parse_subckts(Path(path).read_text())
-
-
-def parse_subckts(text):
-    """Subcircuits of a netlist by lowercase name, with their elements as token lists."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    subckts, current = {}, None
-    for line in lines:
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            ports = [token.lower() for token in tokens[2:] if "=" not in token]
-            current = subckts[tokens[1].lower()] = Subckt(tokens[1].lower(), ports)
-            current.text.append(line)
-        elif keyword == ".ends":
-            if current is not None:
-                current.text.append(line)
-            current = None
-        elif current is not None:
-            current.text.append(line)
-            if not keyword.startswith("."):
-                current.elements.append(tokens)
-    return subckts
-
-
-def element_nodes(tokens):
-    """Nodes and model of one element line; params and values are dropped."""
-    kind = tokens[0][0].upper()
-    if kind in "CR":
-        return [node.lower() for node in tokens[1:3]], kind
-    if kind == "X":
-        positional = [token for token in tokens[1:] if "=" not in token]
-        return [node.lower() for node in positional[:-1]], positional[-1].lower()
-    return [], None
 
 
 def is_passive(model, subckts, seen=()):
@@ -236,12 +198,17 @@ def loop_loads(cell):
     return copied + lines
 
 
-def fixture(cell, code, qcode, supply, drive=True):
+def fixture(cell, code, qcode, supply, drive=True, cells=None, nodesets=None):
     """Supplies, bias, the loop's own loads and trim codes for one resonator, instance XDUT.
 
     The AC drive enters through the cell's own input resistor, so the response from
-    INP/INN to the outputs has a constant numerator near the resonance.
+    INP/INN to the outputs has a constant numerator near the resonance. The OTA's nodes are
+    named through cells (a CellNetlist) when it is given, so that an extraction gets them
+    too; nodesets, when given, replace the starting values.
     """
+    def ota(node):
+        return f"xdut.xota.{node}" if cells is None else cells.node(f"xota_{node}", "xdut.")
+
     ac = "ac 0.5" if drive else ""
     acn = "ac -0.5" if drive else ""
     lines = [
@@ -254,12 +221,17 @@ def fixture(cell, code, qcode, supply, drive=True):
         f"VRST RST_N 0 {supply}",
         f"VIP INP VCM dc 0 {ac}",
         f"VIN INN VCM dc 0 {acn}",
-        # start the operating point where reset leaves the cell, near VCM
-        ".nodeset v(OUTP)=0.3 v(OUTN)=0.3 v(XP)=0.3 v(XN)=0.3 v(MP)=0.3 v(MN)=0.3",
-        ".nodeset v(xdut.xota.an)=0.4 v(xdut.xota.ap)=0.4 v(xdut.xota.cs)=0.7 v(xdut.xota.cts)=0.7",
-        ".nodeset v(xdut.xota.ctr)=0.7",
-        ".nodeset v(xdut.xota.ds)=0.42 v(xdut.xota.dr)=0.42 v(xdut.xota.cms)=0.3",
     ]
+    if nodesets is None:
+        # start the operating point where reset leaves the cell, near VCM
+        lines += [
+            ".nodeset v(OUTP)=0.3 v(OUTN)=0.3 v(XP)=0.3 v(XN)=0.3 v(MP)=0.3 v(MN)=0.3",
+            f".nodeset v({ota('an')})=0.4 v({ota('ap')})=0.4 v({ota('cs')})=0.7 v({ota('cts')})=0.7",
+            f".nodeset v({ota('ctr')})=0.7",
+            f".nodeset v({ota('ds')})=0.42 v({ota('dr')})=0.42 v({ota('cms')})=0.3",
+        ]
+    else:
+        lines += [f".nodeset v({node})={value:.7g}" for node, value in nodesets.items()]
     lines += loop_loads(cell)
     lines += bit_sources("T", [f"T{k}" for k in range(TRIM_BITS)], code, supply)
     lines += bit_sources("Q", [f"Q{k}" for k in range(Q_BITS)], qcode, supply)

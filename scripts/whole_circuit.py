@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from resbench import parse_subckts
+from cell_netlist import CellNetlist, parse_subckts
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -90,11 +90,7 @@ def midpoint_conditions(cells, block, code, vdd, path):
     gigaohm, so from any other start they crawl for milliseconds and drag the switch junction
     capacitance, hence the centre frequency, through the whole record. On units sit at VSS.
     """
-    lines = []
-    for unit in trim_units(cells, block):
-        level = 0 if (code >> unit.bit) & 1 else vdd
-        lines += [f".ic v({path}{unit.instance}.{node})={level}" for node in ("a", "b")]
-    return lines
+    return CellNetlist(cells, block).midpoint_conditions(code, vdd, path)
 
 
 def trim_initial_conditions(cells, codes, vdd, prefix):

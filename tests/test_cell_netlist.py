@@ -1,0 +1,109 @@
+import pytest
+
+import cell_netlist as cn
+import resbench as rb
+from conftest import ROOT
+
+EXCERPT = ROOT / "tests/cases/res1_extracted_excerpt.spice"
+SCHEMATIC = ROOT / "design/res1.spice"
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    return cn.CellNetlist.read(EXCERPT, "res1")
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    return cn.CellNetlist.read(SCHEMATIC, "res1")
+
+
+def test_extraction_is_flat_and_schematic_is_not(extracted, schematic):
+    assert not extracted.hierarchical
+    assert schematic.hierarchical
+    assert extracted.ports == schematic.ports
+
+
+@pytest.mark.parametrize("net, flat, hierarchical", [
+    ("xota_an", "xdut.xota_an", "xdut.xota.an"),
+    ("xb0p_a", "xdut.xb0p_a", "xdut.xb0p.a"),
+    ("OUTP", "outp", "outp"),
+])
+def test_same_net_names_give_each_simulator_path(extracted, schematic, net, flat, hierarchical):
+    assert extracted.node(net, "xdut.") == flat
+    assert schematic.node(net, "xdut.") == hierarchical
+
+
+def test_schematic_nets_inside_nested_instances(schematic):
+    assert schematic.node("xq0_xrp_n1") == "xq0.xrp.n1"
+    with pytest.raises(KeyError):
+        schematic.node("xota_nowhere")
+
+
+def test_output_sinks_found_by_connection(extracted, schematic):
+    # XM7 is drawn as 72 devices of 2.5 um
+    sinks = extracted.find("sg13_lv_nmos", drain="OUTN", gate="xota_gn", source="VSS")
+    assert len(sinks) == 72
+    assert sum(device.width for device in sinks) == pytest.approx(180e-6)
+    (drawn,) = schematic.find("sg13_lv_nmos", drain="outn", gate="xota_gn", source="vss")
+    assert drawn.path == "xota.xm7"
+    assert extracted.counterparts(drawn) == sinks
+    assert sinks[0].probe("xdut.", "vds") == f"@n.xdut.{sinks[0].name}.nsg13_lv_nmos[vds]"
+    assert drawn.probe("xdut.", "vds") == "@n.xdut.xota.xm7.nsg13_lv_nmos[vds]"
+
+
+def test_every_drawn_mos_has_its_schematic_width(extracted, schematic):
+    checked = 0
+    for device in schematic.devices:
+        if device.model not in cn.MOS_MODELS or not all(extracted.has_net(net) for net in device.nodes):
+            continue
+        drawn = extracted.counterparts(device)
+        assert sum(part.width for part in drawn) == pytest.approx(device.width), device.name
+        checked += 1
+    # every MOS but those of the 23 trim units left out of the excerpt
+    assert checked == 150 - 23 * 3
+
+
+def test_trim_units_by_connection(extracted, schematic):
+    found = {unit.instance: unit for unit in extracted.trim_units()}
+    assert sorted(found) == ["xb0n", "xb0p", "xb1p", "xg0"]
+    assert (found["xb1p"].bit, found["xb1p"].plates, found["xb1p"].units) == (1, ("outp", "zp"), 2)
+    assert (found["xg0"].bit, found["xg0"].plates, found["xg0"].units) == (0, ("mp", "mn"), 4)
+    assert found["xg0"].switch_width == pytest.approx(0.3e-6)
+
+    drawn = {unit.instance: unit for unit in schematic.trim_units()}
+    assert len(drawn) == 27
+    assert (drawn["xg8"].bit, drawn["xg8"].units) == (8, 1024)
+    assert drawn["xg8"].switch_width == pytest.approx(30.4e-6)
+    assert schematic.node(drawn["xg0"].b, "xdut.") == "xdut.xg0.b"
+    assert extracted.node(found["xg0"].b, "xdut.") == "xdut.xg0_b"
+
+
+def test_parallel_units_folded_and_shorted_ones_dropped():
+    text, before, after = cn.merge_parallel_units(EXCERPT.read_text())
+    assert (before, after) == (523, 506)
+    assert "X2 MP MN cap_cmim l=1.6u w=1.6u m=3" in text
+    assert "X482 xg0_b MN cap_cmim l=1.6u w=1.6u m=4" in text
+    assert "VSS VSS cap_cmim" not in text
+    folded = cn.CellNetlist(text, "res1")
+    assert {unit.instance: unit.units for unit in folded.trim_units()}["xg0"] == 4
+
+
+def test_schematic_comes_back_unchanged():
+    text = SCHEMATIC.read_text()
+    assert cn.merge_parallel_units(text)[0] == text
+
+
+def test_fixture_names_the_ota_in_either_netlist(extracted, schematic):
+    plain = rb.fixture("res1", 128, 8, 1.2)
+    assert rb.fixture("res1", 128, 8, 1.2, cells=schematic) == plain
+    flat = rb.fixture("res1", 128, 8, 1.2, cells=extracted)
+    assert ".nodeset v(xdut.xota_ds)=0.42 v(xdut.xota_dr)=0.42 v(xdut.xota_cms)=0.3" in flat
+    given = rb.fixture("res1", 128, 8, 1.2, nodesets={"xdut.xota_an": 0.41})
+    assert [line for line in given if line.startswith(".nodeset")] == [".nodeset v(xdut.xota_an)=0.41"]
+
+
+@pytest.mark.parametrize("text, value", [("10u", 10e-6), ("0.13275m", 0.13275e-3), ("1.6e-6", 1.6e-6),
+                                         ("2meg", 2e6), ("{l/4}", 2.5e-6)])
+def test_values_with_suffixes_and_expressions(text, value):
+    assert cn.evaluate(text, {"l": 10e-6}) == pytest.approx(value)

@@ -62,8 +62,11 @@ in `signoff/pending`.
 | Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
 
 (1) The specification judges these rows on the first resonator's extracted layout. res1 is
-drawn whole, but its extraction is not simulated yet (its wiring still adds 42.8 pF), so the
-figures are from its schematic.
+drawn whole and passes DRC and LVS in `signoff/res1.toml`, whose trim bench runs on the
+extraction, but the arrays' wiring (34.2 pF in all, 1.1 to 1.6 fF beside each 4.1 fF unit)
+pulls the extracted resonator far below 6 MHz with negative Q at every code
+(doc/res1_layout.rst). The whole-circuit benches and these rows therefore still use the
+schematic with its estimated wire loads.
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
 quads with their switches held in one state, the wire loads of the core, the direct path's
@@ -71,8 +74,14 @@ summing resistors and the next resonator's input resistor, all read from the des
 netlists. Each loop run then fits both resonators' centre and Q from its own record (the
 outputs sampled at the clock edges against the decisions and the tone, `scripts/inloop_fit.py`).
 Inside the loop both resonators sit 0.03 to 0.10% below what the fixture reads at the same
-codes and supply, and the cause has not been found. At ss_cold the first resonator adds that
-gap to a search residual of half a step and a supply shift of -0.083%, and misses 0.15%.
+codes and supply. Most of that is the loop deck's own integration: Gear's second order
+lowers a resonance by (w h)^2 / 3, 0.19% at the 2 ns steps that cover most of each clock,
+and over 312 clocks at ss_cold the trapezoidal rule read both resonators 0.12 to 0.14%
+higher. The trapezoidal rule rings on the stiff gate nodes of the DAC's clock logic and
+stopped the whole loop at tt and ss_cold, so the deck stays on Gear (doc/design_failures.rst).
+The fixture's own operating point also leaves the trim units' midpoints short of DC, which
+reads the first resonator about 0.09% low at tt. At ss_cold the first resonator adds the
+integration's share to a search residual and a supply shift of -0.083%, and misses 0.15%.
 
 The pdown figure at ff_hot splits into 0.72 uA of logic and 3.29 uA of analog current. The
 comparator deck (`cmp`) runs five comparators side by side with inputs of 1 mV, 100 uV,
@@ -154,9 +163,9 @@ packages it uses, runs the tests and then `signoff run` on each configuration.
 | design/ | one SPICE subcircuit a block, and the top level `globand.spice` |
 | rtl/ | the sequencer and its testbench |
 | bench/ | ngspice decks and the command benches: whole circuit (`loop`, `wake`, `pdown`), resonators (`trim`, `stability`, `im3`, `startup`) |
-| scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, the ngspice runner, the resonator fixture and netlist reader, the in-place trim search, the in-loop resonator fit |
-| layout/ | the gdstk script that draws the first resonator and its Makefile (`make layout`) |
+| scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, the ngspice runner, the resonator fixture, the netlist reader for schematics and flat extractions, the in-place trim search, the in-loop resonator fit |
+| layout/ | the gdstk script that draws the first resonator, its wiring summary and its Makefile (`make layout`, part of `make all`) |
 | flow/ | OpenROAD configuration of the sequencer and its run script |
-| signoff/ | `globand.toml`, the copied limits, the bench lists and `pending` |
+| signoff/ | `globand.toml` (the macro on its schematics), `res1.toml` (the drawn first resonator), the copied limits, the bench lists and `pending` |
 | tests/ | pytest, with `cases/`, `fixtures/` and `faults/` |
-| doc/ | resonator plan, design review, design failures, resonator attempts, crossed corners, plots |
+| doc/ | resonator plan, first resonator layout, design review, design failures, resonator attempts, crossed corners, plots |
