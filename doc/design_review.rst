@@ -211,8 +211,10 @@ reader then went through the plan for the corners and model work against the bud
      - README records the loop profile and CI time.
      - open in part. xtrtol takes the loop to 116 time points and 470 iterations a clock
        with the same in-loop fit (312-clock runs with and without it at tt). The
-       loop bench still takes 66 to 78 minutes a corner with every core busy and the CI run
-       87 minutes, listed
+       loop bench still takes 72 to 82 CPU-minutes a corner with every core busy and the CI
+       run 97 minutes with the drawn resonator's configuration beside it (CI run of
+       2026-12-21). The trapezoidal rule cut the CPU by 15% but stopped the loop at tt and
+       ss_cold (design failures), listed
    * - 14
      - The wake bench's bias figure reads only the mirror outputs that the IBIAS pin sets at
        once, so a slow internal bias passes.

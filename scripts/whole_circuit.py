@@ -1,12 +1,11 @@
 """Decks of the whole GLOBAND circuit for the loop, wake and pdown benches."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from cell_netlist import CellNetlist, parse_subckts
+from cell_netlist import CellNetlist
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -56,31 +55,6 @@ def code_sources(codes, vdd):
             level = vdd if (code >> bit) & 1 else 0
             lines.append(f"v{name.lower()}_{bit} {name}_{bit} 0 {level}")
     return lines
-
-
-@dataclass
-class TrimUnit:
-    block: str
-    instance: str
-    bit: int
-    params: dict
-
-
-def trim_units(cells, block):
-    """Every centre-trim unit of a resonator in a netlist: its instance, bit and parameters."""
-    subckt = parse_subckts(cells).get(block)
-    units = []
-    for fields in subckt.elements if subckt else []:
-        if not fields[0].upper().startswith("X") or not any(f.endswith("_tbit") for f in fields[1:]):
-            continue
-        bit = re.fullmatch(r"T(\d)", fields[3])
-        if bit is None:
-            raise ValueError(f"{block}: trim unit {fields[0]} has no T pin at its 'on' port")
-        params = dict(field.split("=", 1) for field in fields if "=" in field)
-        units.append(TrimUnit(block, fields[0].lower(), int(bit.group(1)), params))
-    if not units:
-        raise ValueError(f"no trim units found in {block}")
-    return units
 
 
 def midpoint_conditions(cells, block, code, vdd, path):

@@ -1,16 +1,28 @@
+import re
+import subprocess
+
 import pytest
 
 import cell_netlist as cn
 import resbench as rb
 from conftest import ROOT
 
-EXCERPT = ROOT / "tests/cases/res1_extracted_excerpt.spice"
 SCHEMATIC = ROOT / "design/res1.spice"
+EXTRACTED = ROOT / "build/extracted/res1.spice"
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    return cn.CellNetlist.read(EXCERPT, "res1")
+def extracted_text():
+    # res1's drawing comes from `make all`; without it the extraction fails, and so does the test
+    run = subprocess.run(["signoff", "extract", "signoff/res1.toml", "res1"], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return EXTRACTED.read_text()
+
+
+@pytest.fixture(scope="module")
+def extracted(extracted_text):
+    return cn.CellNetlist(extracted_text, "res1")
 
 
 @pytest.fixture(scope="module")
@@ -60,13 +72,12 @@ def test_every_drawn_mos_has_its_schematic_width(extracted, schematic):
         drawn = extracted.counterparts(device)
         assert sum(part.width for part in drawn) == pytest.approx(device.width), device.name
         checked += 1
-    # every MOS but those of the 23 trim units left out of the excerpt
-    assert checked == 150 - 23 * 3
+    assert checked == 150
 
 
 def test_trim_units_by_connection(extracted, schematic):
     found = {unit.instance: unit for unit in extracted.trim_units()}
-    assert sorted(found) == ["xb0n", "xb0p", "xb1p", "xg0"]
+    assert len(found) == 27
     assert (found["xb1p"].bit, found["xb1p"].plates, found["xb1p"].units) == (1, ("outp", "zp"), 2)
     assert (found["xg0"].bit, found["xg0"].plates, found["xg0"].units) == (0, ("mp", "mn"), 4)
     assert found["xg0"].switch_width == pytest.approx(0.3e-6)
@@ -79,14 +90,13 @@ def test_trim_units_by_connection(extracted, schematic):
     assert extracted.node(found["xg0"].b, "xdut.") == "xdut.xg0_b"
 
 
-def test_parallel_units_folded_and_shorted_ones_dropped():
-    text, before, after = cn.merge_parallel_units(EXCERPT.read_text())
-    assert (before, after) == (523, 506)
-    assert "X2 MP MN cap_cmim l=1.6u w=1.6u m=3" in text
-    assert "X482 xg0_b MN cap_cmim l=1.6u w=1.6u m=4" in text
+def test_parallel_units_folded_and_shorted_ones_dropped(extracted_text, schematic):
+    text, before, after = cn.merge_parallel_units(extracted_text)
+    assert after < before / 2
+    assert re.search(r"^X\d+ MP MN cap_cmim l=1.6u w=1.6u m=1576$", text, re.M)
     assert "VSS VSS cap_cmim" not in text
-    folded = cn.CellNetlist(text, "res1")
-    assert {unit.instance: unit.units for unit in folded.trim_units()}["xg0"] == 4
+    folded = {unit.instance: unit.units for unit in cn.CellNetlist(text, "res1").trim_units()}
+    assert folded == {unit.instance: unit.units for unit in schematic.trim_units()}
 
 
 def test_schematic_comes_back_unchanged():

@@ -1,6 +1,7 @@
 import pytest
 
 import whole_circuit as wc
+from cell_netlist import CellNetlist
 
 
 def test_first_rising_edge_after_enable():
@@ -26,13 +27,13 @@ XB1 p n T1 t1b VSS
 
 
 def test_trim_units_are_read_with_their_bits_and_widths():
-    units = wc.trim_units(NETLIST, "res9")
-    assert [(unit.instance, unit.bit, unit.params["wsw"]) for unit in units] == [
-        ("xb0", 0, "0.3e-6"), ("xb1", 1, "0.6e-6")]
+    units = CellNetlist(NETLIST, "res9").trim_units(bits=2)
+    assert [(unit.instance, unit.bit, unit.switch_width) for unit in units] == [
+        ("xb0", 0, pytest.approx(0.3e-6)), ("xb1", 1, pytest.approx(0.6e-6))]
     assert wc.midpoint_conditions(NETLIST, "res9", 0b10, 1.2, "x.") == [
         ".ic v(x.xb0.a)=1.2", ".ic v(x.xb0.b)=1.2", ".ic v(x.xb1.a)=0", ".ic v(x.xb1.b)=0"]
 
 
 def test_a_block_without_trim_units_is_refused():
     with pytest.raises(ValueError):
-        wc.trim_units(NETLIST, "res1")
+        wc.midpoint_conditions(".subckt res8 a b\nR1 a b 1k\n.ends res8\n", "res8", 0, 1.2, "x.")

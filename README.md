@@ -27,9 +27,10 @@ push-pull NMOS sinks, with a 9-bit centre trim and a 4-bit differential Q trim
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/globand.toml` of one `.ci/run` on a
-fresh clone on 2026-12-21, on the schematics with estimated wire loads, at the corner named.
-That whole `.ci/run` took 88 minutes of wall time on eight cores. tt is 1.2 V and 27 C,
+Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-21, at the corner
+named: `signoff run signoff/globand.toml` on the schematics with estimated wire loads, and
+`signoff run signoff/res1.toml` on the drawn first resonator. That whole `.ci/run` took
+97 minutes of wall time on eight cores, with the two configurations side by side. tt is 1.2 V and 27 C,
 ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number
 model does not exist yet, so no model figure is given. Every open item, with its reason, is
 in `signoff/pending`.
@@ -60,6 +61,8 @@ in `signoff/pending`.
 | READY after enable | 24 clocks | 24 | 24 | 24 | 24 | schematic, `wake` |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus, `seq` |
 | Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
+| First resonator drawn: DRC items, LVS, area | 0, match | 0, match, 0.522 mm2 | | | | layout, `signoff/res1.toml` |
+| First resonator centre after trim, on its extraction | within 0.3% | -13.6 | no value (2) | no value (2) | -0.73 | extracted layout, `trim` in `signoff/res1.toml` |
 
 (1) The specification judges these rows on the first resonator's extracted layout. res1 is
 drawn whole and passes DRC and LVS in `signoff/res1.toml`, whose trim bench runs on the
@@ -67,6 +70,10 @@ extraction, but the arrays' wiring (34.2 pF in all, 1.1 to 1.6 fF beside each 4.
 pulls the extracted resonator far below 6 MHz with negative Q at every code
 (doc/res1_layout.rst). The whole-circuit benches and these rows therefore still use the
 schematic with its estimated wire loads.
+
+(2) At ss_cold the AC run's operating point failed, and at ss_hot the search found no
+resonance at code 511 (about 4.43 MHz at code 0). At tt and ff_hot the search ended at code
+0 with Q near -5.
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
 quads with their switches held in one state, the wire loads of the core, the direct path's
@@ -102,18 +109,21 @@ Wall time of each bench in the run above, one ngspice thread a run, with every c
 
 | Bench | Time a corner |
 |---|---|
-| `loop`, 1080 clocks with the in-place trim search (about 1 to 3 minutes of it) | 71 to 81 min |
-| `im3` with its trim search | 18 to 19 min |
+| `loop`, 1080 clocks with the in-place trim search (about 1 to 3 minutes of it) | 78 to 90 min |
+| `im3` with its trim search | 22 to 25 min |
 | `wake` (trim search, settled run and wake-up run) | 14 to 17 min |
-| `pdown` (ff_hot) | 3.6 min |
-| `trim` | 0.8 to 3.5 min |
-| `stability` with its trim search and the VCM buffer | 0.7 to 3.4 min |
-| `cmp`, `startup` | about 1.2 min, under 1.5 min |
-| `seq`, `flow` | under 1 s, 1.8 min |
+| `pdown` (ff_hot) | 4.0 min |
+| `trim` | 1.5 to 6.1 min |
+| `stability` with its trim search and the VCM buffer | 0.8 to 4.3 min |
+| `cmp`, `startup` | 1.5 min, under 1.7 min |
+| `seq`, `flow` | under 1 s, 1.9 min |
+| `trim` on res1's extraction (`signoff/res1.toml`) | 6.3 to 14.5 min |
 
-The loop bench misses its budget of 45 CPU-minutes a corner, and the whole run its 75
-minutes. The loop deck takes 117 to 119 time points and 464 to 514 Newton iterations a
-clock at every corner (run above), so the time a clock
+The loop bench misses its budget of 45 CPU-minutes a corner (72 to 82 CPU-minutes in the
+run above), and the whole run its 75 minutes. The res1 configuration's trim runs share the
+cores with the loop decks for their first quarter of an hour, which added about 8 minutes to
+the loop bench against the run before, where it ran alone. The loop deck takes 117 to 119
+time points and 464 to 514 Newton iterations a clock at every corner (run above), so the time a clock
 (about 4 s) is set by the PSP device loads with all eight cores busy. The first cut's deck,
 without xtrtol, was recorded at 51 CPU-minutes at tt (2.8 s a clock), so the machine itself
 runs this deck about twice as slowly when every core is busy.
@@ -126,7 +136,8 @@ Set-up and the main run (the sign-off of every configuration in `signoff/`):
 make setup && make all && make signoff
 ```
 
-Tests:
+Tests, after `make all`, because one of them extracts the drawn first resonator with
+`signoff extract`:
 
 ```
 python3 -m pytest -q tests
