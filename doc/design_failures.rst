@@ -290,3 +290,20 @@ about 2.5 times the CPU a clock (127 clocks in the time that the second order ra
 numint/nmax3) and was stopped. The loop deck stays on Gear's second order with a 2 ns
 largest step, so its in-loop
 centres read 0.12 to 0.14% below what the trapezoidal rule gives over the same 312 clocks.
+
+Extracted first resonator far below 6 MHz
+-----------------------------------------
+
+The first AC run on res1's extraction peaked at 2.61 MHz. Two faults were behind it. The
+operating point was no DC solution, because Newton fails on the kit's cmim (55 mOhm in series
+with each plate) and ngspice's fallback transient ended latched on a circuit that the wiring
+had made unstable. The trim search on an extraction now solves a copy without capacitors and
+starts the AC run from that point. With a true operating point the landed drawing still sat
+at 4.30 MHz with Q of -4.7 at code 128, against 6.55 MHz and Q of +79 for the same extraction
+without its wiring capacitors (private runs ext/diag). The arrays add 1.1 to 1.6 fF of
+plate-to-plate wiring beside every 4.1 fF unit, and the off trim units are bridged by their
+midpoints' wiring. Shorter landings, shared tracks in Metal3 and a taller row cut the wiring
+from 42.8 to 34.2 pF, and the trim bench then read 13.6% low at tt and 0.73% low at ff_hot,
+both at code 0 with Q near -5 (``trim`` in ``signoff/res1.toml``, CI run of 2026-12-21).
+This is not fixed. The fixed parts of Cb and Cg need larger units, which changes the
+netlist, and the trim midpoints need shielding before the extraction can hold the centre.
