@@ -132,7 +132,6 @@ class CellNetlist:
         self.devices = []
         self.paths = {port: port for port in self.ports}
         self.hierarchical = False
-        self.capacitors = []
         self._expand(top, {port: port for port in self.ports}, "", "", {})
 
     @classmethod
@@ -170,8 +169,6 @@ class CellNetlist:
             elif model is not None and model.upper() not in ("C", "R"):
                 self.devices.append(Device(flat_prefix + name, path_prefix + name, model,
                                            [net(node) for node in nodes], params))
-            elif model == "C":
-                self.capacitors.append((name, [net(node) for node in nodes], tokens[3]))
 
     def node(self, net, prefix=""):
         """The simulator's name of a flat net under the instance prefix (xdut.). A port keeps
@@ -283,10 +280,10 @@ def merge_parallel_units(text):
     folded = False
     inside = None
     lines = text.splitlines()
-    for number, line in enumerate(lines):
+    for index, line in enumerate(lines):
         tokens = line.split()
         keyword = tokens[0].lower() if tokens else ""
-        continued = number + 1 < len(lines) and lines[number + 1].startswith("+")
+        continued = index + 1 < len(lines) and lines[index + 1].startswith("+")
         if keyword == ".subckt":
             inside, groups, order = [], {}, []
         elif keyword == ".ends" and inside is not None:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cell_netlist import MOS_MODELS, CellNetlist, Subckt, element_nodes, parse_subckts, read_subckts  # noqa: F401
+from cell_netlist import MOS_MODELS, CellNetlist, element_nodes, parse_subckts, read_subckts  # noqa: F401
 from ngspice_run import SimulationError  # noqa: F401, the benches catch it as rb.SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -89,10 +89,7 @@ class SettledStart:
 
 def is_capacitor(line):
     tokens = line.split()
-    if not tokens or tokens[0][0].upper() not in "CX":
-        return False
-    positional = [token for token in tokens if "=" not in token]
-    return tokens[0][0].upper() == "C" or positional[-1].lower() == "cap_cmim"
+    return bool(tokens) and cn.element_nodes(tokens)[1] in ("C", "cap_cmim")
 
 
 class Resonator:
