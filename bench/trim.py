@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import ngspice_run  # noqa: E402
 import resbench as rb  # noqa: E402
-from trim_search import CELLS, Resonator, search_cell  # noqa: E402
+from trim_search import CELLS, NoResonance, Resonator, carry_codes, carry_steps, search_cell  # noqa: E402
 
 
 def msb_switch_ohm(header, netlist, folder, cell, supply):
@@ -47,11 +47,36 @@ def main():
         figures[f"{cell}_qcode_margin"] = min(qcode, 2 ** rb.Q_BITS - 1 - qcode)
         figures[f"{cell}_search_cpu_s"] = search_cpu
         figures[f"{cell}_search_runs"] = search_runs
-        neighbour = code + 1 if code < 2 ** rb.TRIM_BITS - 1 else code - 1
-        step = searched.measure(neighbour, qcode)[0] - searched.measure(code, qcode)[0]
-        figures[f"{cell}_step_pct"] = abs(step) / rb.CENTRE_HZ * 100
-        figures[f"{cell}_range_low_pct"] = (searched.measure(0, qcode)[0] / rb.CENTRE_HZ - 1) * 100
-        figures[f"{cell}_range_high_pct"] = (searched.measure(2 ** rb.TRIM_BITS - 1, qcode)[0] / rb.CENTRE_HZ - 1) * 100
+
+        # Codes away from the search may show no resonance, which is counted and leaves their
+        # figures out, so that a row on any of them fails as not measured.
+        unresolved = set()
+
+        def centre_at(probe):
+            if probe in unresolved:
+                return None
+            try:
+                return searched.measure(probe, qcode)[0]
+            except NoResonance as error:
+                rb.log(str(error))
+                unresolved.add(probe)
+                return None
+
+        top = 2 ** rb.TRIM_BITS - 1
+        neighbour = code + 1 if code < top else code - 1
+        if centre_at(neighbour) is not None:
+            figures[f"{cell}_step_pct"] = abs(centre_at(neighbour) - centre_at(code)) / rb.CENTRE_HZ * 100
+        for name, end in (("low", 0), ("high", top)):
+            if centre_at(end) is not None:
+                figures[f"{cell}_range_{name}_pct"] = (centre_at(end) / rb.CENTRE_HZ - 1) * 100
+        steps, back, back_lsb = carry_steps({probe: centre_at(probe) for probe in carry_codes()})
+        for bit, step in steps.items():
+            figures[f"{cell}_carry{bit}_step_pct"] = step
+        if back is not None:
+            figures[f"{cell}_largest_step_back_pct"] = back
+        if back_lsb is not None:
+            figures[f"{cell}_largest_step_back_lsb"] = back_lsb
+        figures[f"{cell}_unresolved_codes"] = len(unresolved)
         ohms = msb_switch_ohm(header, netlist, folder, cell, vdd)
         figures["msb_switch_ohm" if cell == "res1" else f"{cell}_msb_switch_ohm"] = ohms
         rb.log(f"{cell}: {search_runs} runs and {search_cpu:.1f} s of CPU in the search, "

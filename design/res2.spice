@@ -19,10 +19,12 @@ XMN out in VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * The midpoints sit at VSS (bit on) or near VDD (bit off), so the switch Vgs never follows
 * the signal. Their bias devices are off NMOS pseudo-resistors, since each unit that is on
 * puts a quarter of their conductance across Cb and rppd cannot reach tens of MOhm in area.
-.subckt res2_tbit p n on off VSS units=1 wsw=0.3e-6
-XCP p a cap_cmim w=1.6e-6 l=1.6e-6 m={units}    ; 4.10 fF unit cell, the same in every bank
-XCN b n cap_cmim w=1.6e-6 l=1.6e-6 m={units}
-XS a on b VSS sg13_lv_nmos w={wsw} l=0.13u      ; width scales with units, MSB under 75 Ohm at ss_cold
+* Top plates face the midpoints and bottom plates the driven nets, so the bottom plates'
+* substrate capacitance stays off the midpoints, where it would take weight from the bit.
+.subckt res2_tbit p n on off VSS side=1.6e-6 plates=1 wsw=0.3e-6
+XCP a p cap_cmim w={side} l={side} m={plates}
+XCN b n cap_cmim w={side} l={side} m={plates}
+XS a on b VSS sg13_lv_nmos w={wsw} l=0.13u      ; width scales with the bit, MSB under 75 Ohm at ss_cold
 XBA a off off VSS sg13_lv_nmos w=0.15u l=10u    ; pseudo-resistor, 1.1 GOhm at tt, 24 MOhm at ff_hot
 XBB b off off VSS sg13_lv_nmos w=0.15u l=10u
 .ends res2_tbit
@@ -143,8 +145,8 @@ XRT1N OUTN MN VSS res2_r4 w=1e-6 l=9.63e-6
 XRT2N MN XN VSS res2_r4 w=1e-6 l=9.63e-6
 
 * Cb with its phase-lead resistor on the virtual-ground side
-XCBP OUTP ZP cap_cmim w=1.6e-6 l=1.6e-6 m=394          ; 1.61 pF, 75% of Cb at mid code
-XCBN OUTN ZN cap_cmim w=1.6e-6 l=1.6e-6 m=394
+XCBP ZP OUTP cap_cmim w=23.14e-6 l=23.14e-6 m=2      ; 1.61 pF, 75% of Cb at mid code, two plates per side for the common centroid
+XCBN ZN OUTN cap_cmim w=23.14e-6 l=23.14e-6 m=2
 XRZP ZP XP VSS res2_r4 w=8e-6 l=2.6e-6                   ; Rz
 XRZN ZN XN VSS res2_r4 w=8e-6 l=2.6e-6
 
@@ -165,38 +167,39 @@ XQ2 TP TN Q2 VSS res2_qbit l=22.2e-6 wsw=8.32e-6
 XQ3 TP TN Q3 VSS res2_qbit l=10.8e-6 wsw=16.64e-6
 
 * Cg, differential between the mid nodes
-XCG MP MN cap_cmim w=1.6e-6 l=1.6e-6 m=1576             ; 6.5 pF, four times the fixed Cb
+XCGP MN MP cap_cmim w=32.75e-6 l=32.75e-6 m=2     ; 6.5 pF in four plates, four times the fixed Cb
+XCGN MP MN cap_cmim w=32.75e-6 l=32.75e-6 m=2     ; half of them turned, so MP and MN carry equal bottom plates
 
 * centre trim of Cb, one bank per side
-XB0P OUTP ZP T0 t0b VSS res2_tbit units=1 wsw=0.3e-6
-XB1P OUTP ZP T1 t1b VSS res2_tbit units=2 wsw=0.3e-6
-XB2P OUTP ZP T2 t2b VSS res2_tbit units=4 wsw=0.3e-6
-XB3P OUTP ZP T3 t3b VSS res2_tbit units=8 wsw=0.47e-6
-XB4P OUTP ZP T4 t4b VSS res2_tbit units=16 wsw=0.95e-6
-XB5P OUTP ZP T5 t5b VSS res2_tbit units=32 wsw=1.9e-6
-XB6P OUTP ZP T6 t6b VSS res2_tbit units=64 wsw=3.8e-6
-XB7P OUTP ZP T7 t7b VSS res2_tbit units=128 wsw=7.6e-6
-XB8P OUTP ZP T8 t8b VSS res2_tbit units=256 wsw=15.2e-6
-XB0N OUTN ZN T0 t0b VSS res2_tbit units=1 wsw=0.3e-6
-XB1N OUTN ZN T1 t1b VSS res2_tbit units=2 wsw=0.3e-6
-XB2N OUTN ZN T2 t2b VSS res2_tbit units=4 wsw=0.3e-6
-XB3N OUTN ZN T3 t3b VSS res2_tbit units=8 wsw=0.47e-6
-XB4N OUTN ZN T4 t4b VSS res2_tbit units=16 wsw=0.95e-6
-XB5N OUTN ZN T5 t5b VSS res2_tbit units=32 wsw=1.9e-6
-XB6N OUTN ZN T6 t6b VSS res2_tbit units=64 wsw=3.8e-6
-XB7N OUTN ZN T7 t7b VSS res2_tbit units=128 wsw=7.6e-6
-XB8N OUTN ZN T8 t8b VSS res2_tbit units=256 wsw=15.2e-6
+XB0P OUTP ZP T0 t0b VSS res2_tbit side=1.6e-6 plates=1 wsw=0.3e-6    ; 4.10 fF unit cells for the four low bits
+XB1P OUTP ZP T1 t1b VSS res2_tbit side=1.6e-6 plates=2 wsw=0.3e-6
+XB2P OUTP ZP T2 t2b VSS res2_tbit side=1.6e-6 plates=4 wsw=0.3e-6
+XB3P OUTP ZP T3 t3b VSS res2_tbit side=1.6e-6 plates=8 wsw=0.47e-6
+XB4P OUTP ZP T4 t4b VSS res2_tbit side=6.56e-6 plates=1 wsw=0.95e-6   ; 65.6 fF plate for 16 unit cells, one size for every upper bit so the bits stay binary at every cap corner
+XB5P OUTP ZP T5 t5b VSS res2_tbit side=6.56e-6 plates=2 wsw=1.9e-6
+XB6P OUTP ZP T6 t6b VSS res2_tbit side=6.56e-6 plates=4 wsw=3.8e-6
+XB7P OUTP ZP T7 t7b VSS res2_tbit side=6.56e-6 plates=8 wsw=7.6e-6
+XB8P OUTP ZP T8 t8b VSS res2_tbit side=6.56e-6 plates=16 wsw=15.2e-6
+XB0N OUTN ZN T0 t0b VSS res2_tbit side=1.6e-6 plates=1 wsw=0.3e-6
+XB1N OUTN ZN T1 t1b VSS res2_tbit side=1.6e-6 plates=2 wsw=0.3e-6
+XB2N OUTN ZN T2 t2b VSS res2_tbit side=1.6e-6 plates=4 wsw=0.3e-6
+XB3N OUTN ZN T3 t3b VSS res2_tbit side=1.6e-6 plates=8 wsw=0.47e-6
+XB4N OUTN ZN T4 t4b VSS res2_tbit side=6.56e-6 plates=1 wsw=0.95e-6
+XB5N OUTN ZN T5 t5b VSS res2_tbit side=6.56e-6 plates=2 wsw=1.9e-6
+XB6N OUTN ZN T6 t6b VSS res2_tbit side=6.56e-6 plates=4 wsw=3.8e-6
+XB7N OUTN ZN T7 t7b VSS res2_tbit side=6.56e-6 plates=8 wsw=7.6e-6
+XB8N OUTN ZN T8 t8b VSS res2_tbit side=6.56e-6 plates=16 wsw=15.2e-6
 
 * centre trim of Cg, four times the Cb bank
-XG0 MP MN T0 t0b VSS res2_tbit units=4 wsw=0.3e-6
-XG1 MP MN T1 t1b VSS res2_tbit units=8 wsw=0.3e-6
-XG2 MP MN T2 t2b VSS res2_tbit units=16 wsw=0.47e-6
-XG3 MP MN T3 t3b VSS res2_tbit units=32 wsw=0.95e-6
-XG4 MP MN T4 t4b VSS res2_tbit units=64 wsw=1.9e-6
-XG5 MP MN T5 t5b VSS res2_tbit units=128 wsw=3.8e-6
-XG6 MP MN T6 t6b VSS res2_tbit units=256 wsw=7.6e-6
-XG7 MP MN T7 t7b VSS res2_tbit units=512 wsw=15.2e-6
-XG8 MP MN T8 t8b VSS res2_tbit units=1024 wsw=30.4e-6
+XG0 MP MN T0 t0b VSS res2_tbit side=1.6e-6 plates=4 wsw=0.3e-6
+XG1 MP MN T1 t1b VSS res2_tbit side=1.6e-6 plates=8 wsw=0.3e-6
+XG2 MP MN T2 t2b VSS res2_tbit side=1.6e-6 plates=16 wsw=0.47e-6
+XG3 MP MN T3 t3b VSS res2_tbit side=1.6e-6 plates=32 wsw=0.95e-6
+XG4 MP MN T4 t4b VSS res2_tbit side=13.17e-6 plates=1 wsw=1.9e-6    ; 262 fF plate for 64 unit cells
+XG5 MP MN T5 t5b VSS res2_tbit side=13.17e-6 plates=2 wsw=3.8e-6
+XG6 MP MN T6 t6b VSS res2_tbit side=13.17e-6 plates=4 wsw=7.6e-6
+XG7 MP MN T7 t7b VSS res2_tbit side=13.17e-6 plates=8 wsw=15.2e-6
+XG8 MP MN T8 t8b VSS res2_tbit side=13.17e-6 plates=16 wsw=30.4e-6
 
 * reset switches across Cb and Cg
 XMRP OUTP rst XP VSS sg13_lv_nmos w=2u l=0.13u
@@ -204,10 +207,14 @@ XMRN OUTN rst XN VSS sg13_lv_nmos w=2u l=0.13u
 XMRG MP rst MN VSS sg13_lv_nmos w=4u l=0.13u
 
 * estimated wire loads
-Cwire_outp OUTP VSS 30f
-Cwire_outn OUTN VSS 30f
-Cwire_mp MP VSS 20f
-Cwire_mn MN VSS 20f
+* From the plate floor plan: the plates' bottom plates over the substrate and the buses to
+* the OTA. The trim midpoints' wiring is left to the extraction.
+Cwire_outp OUTP VSS 80f
+Cwire_outn OUTN VSS 80f
+Cwire_mp MP VSS 60f
+Cwire_mn MN VSS 60f
+Cwire_zp ZP VSS 20f
+Cwire_zn ZN VSS 20f
 Cwire_xp XP VSS 15f
 Cwire_xn XN VSS 15f
 

@@ -106,11 +106,12 @@ class Device:
 class TrimUnit:
     instance: str             # flat prefix of its midpoints, for example xb8p
     bit: int
-    plates: tuple             # the two cell nets it joins, in the order of its capacitors
+    nets: tuple               # the two cell nets it joins, in the order of its capacitors
     a: str
     b: str
     switches: list
-    units: int
+    plates: int               # cmim plates on each side
+    side: float               # their side, or 0 where sizes differ
     switch_width: float
 
 
@@ -223,7 +224,8 @@ class CellNetlist:
                 self.paths.setdefault(a, device.path + ".a")
                 self.paths.setdefault(b, device.path + ".b")
                 units.append(TrimUnit(device.name, pins[device.nodes[2]], tuple(device.nodes[:2]), a, b, [],
-                                      int(device.params.get("units", 1)), device.params.get("wsw", 0.0)))
+                                      int(device.params.get("plates", 1)), device.params.get("side", 0.0),
+                                      device.params.get("wsw", 0.0)))
                 continue
             if device.model != "sg13_lv_nmos" or device.nodes[1] not in pins:
                 continue
@@ -242,17 +244,19 @@ class CellNetlist:
                 continue
             a, b = unit
             switches = groups[unit]
-            plates, count = [], 0
+            nets, count, side = [], 0, 0.0
             for midpoint in (a, b):
                 caps = [device for device in self.devices if device.model == "cap_cmim"
                         and midpoint in device.nodes[:2] and set(device.nodes[:2]) != {a, b}]
                 outer = {node for device in caps for node in device.nodes[:2]} - {midpoint}
                 if len(outer) != 1:
                     raise ValueError(f"{self.cell}: trim midpoint {midpoint} has capacitors to {sorted(outer)}")
-                plates.append(outer.pop())
+                nets.append(outer.pop())
                 if midpoint == a:
                     count = int(round(sum(device.multiplier for device in caps)))
-            found.append(TrimUnit(a[:-2], pins[switches[0].nodes[1]], tuple(plates), a, b, switches, count,
+                    sides = {round(device.params.get("w", 0.0), 12) for device in caps}
+                    side = sides.pop() if len(sides) == 1 else 0.0
+            found.append(TrimUnit(a[:-2], pins[switches[0].nodes[1]], tuple(nets), a, b, switches, count, side,
                                   sum(device.width for device in switches)))
         if not found:
             raise ValueError(f"no trim units found in {self.cell}")

@@ -75,28 +75,50 @@ def test_every_drawn_mos_has_its_schematic_width(extracted, schematic):
     assert checked == 150
 
 
-def test_trim_units_by_connection(extracted, schematic):
-    found = {unit.instance: unit for unit in extracted.trim_units()}
-    assert len(found) == 27
-    assert (found["xb1p"].bit, found["xb1p"].plates, found["xb1p"].units) == (1, ("outp", "zp"), 2)
-    assert (found["xg0"].bit, found["xg0"].plates, found["xg0"].units) == (0, ("mp", "mn"), 4)
-    assert found["xg0"].switch_width == pytest.approx(0.3e-6)
+# bit, outer nets, plates a side, plate side, switch width
+KNOWN_UNITS = {
+    "xb1p": (1, ("outp", "zp"), 2, 1.6e-6, 0.3e-6),
+    "xb3n": (3, ("outn", "zn"), 8, 1.6e-6, 0.47e-6),
+    "xb4p": (4, ("outp", "zp"), 1, 6.36e-6, 0.95e-6),
+    "xb8n": (8, ("outn", "zn"), 16, 6.36e-6, 15.2e-6),
+    "xg0": (0, ("mp", "mn"), 4, 1.6e-6, 0.3e-6),
+    "xg3": (3, ("mp", "mn"), 32, 1.6e-6, 0.95e-6),
+    "xg4": (4, ("mp", "mn"), 1, 12.83e-6, 1.9e-6),
+    "xg8": (8, ("mp", "mn"), 16, 12.83e-6, 30.4e-6),
+}
 
-    drawn = {unit.instance: unit for unit in schematic.trim_units()}
-    assert len(drawn) == 27
-    assert (drawn["xg8"].bit, drawn["xg8"].units) == (8, 1024)
-    assert drawn["xg8"].switch_width == pytest.approx(30.4e-6)
-    assert schematic.node(drawn["xg0"].b, "xdut.") == "xdut.xg0.b"
-    assert extracted.node(found["xg0"].b, "xdut.") == "xdut.xg0_b"
+
+def unit_table(cells):
+    return {unit.instance: (unit.bit, unit.nets, unit.plates, pytest.approx(unit.side, rel=1e-6),
+                            pytest.approx(unit.switch_width, rel=1e-6)) for unit in cells.trim_units()}
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
+def test_trim_units_by_connection(netlist, request):
+    found = unit_table(request.getfixturevalue(netlist))
+    assert len(found) == 27
+    for instance, known in KNOWN_UNITS.items():
+        assert found[instance] == known, instance
+
+
+def test_every_drawn_unit_matches_its_schematic(extracted, schematic):
+    assert unit_table(extracted) == unit_table(schematic)
+    drawn = {unit.instance: unit for unit in extracted.trim_units()}
+    assert schematic.node("xg0_b", "xdut.") == "xdut.xg0.b"
+    assert extracted.node(drawn["xg0"].b, "xdut.") == "xdut.xg0_b"
 
 
 def test_parallel_units_folded_and_shorted_ones_dropped(extracted_text, schematic):
     text, before, after = cn.merge_parallel_units(extracted_text)
-    assert after < before / 2
-    assert re.search(r"^X\d+ MP MN cap_cmim l=1.6u w=1.6u m=1576$", text, re.M)
+    plates = [line for line in text.splitlines() if " cap_cmim " in line]
+    # two fixed Cb and two fixed Cg groups, both sides of 27 units, six in the OTA
+    assert len(plates) == 64
+    assert before - after == sum(line.count(" cap_cmim ") for line in extracted_text.splitlines()) - 64
+    for nets, side in (("MP MN", "32.75u"), ("MN MP", "32.75u"), ("zp OUTP", "23.14u"), ("zn OUTN", "23.14u")):
+        assert re.search(rf"^X\d+ {nets} cap_cmim l={side} w={side} m=2$", text, re.M), nets
     assert "VSS VSS cap_cmim" not in text
-    folded = {unit.instance: unit.units for unit in cn.CellNetlist(text, "res1").trim_units()}
-    assert folded == {unit.instance: unit.units for unit in schematic.trim_units()}
+    folded = {unit.instance: unit.plates for unit in cn.CellNetlist(text, "res1").trim_units()}
+    assert folded == {unit.instance: unit.plates for unit in schematic.trim_units()}
 
 
 def test_schematic_comes_back_unchanged():
