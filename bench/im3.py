@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Two-tone intermodulation of res1 at its trimmed centre code, and supply current of both resonators.
+"""Two-tone intermodulation of res1 at its trimmed centre code, and supply current of the resonators in the netlist.
 
 The tones sit at 6.100 and 6.125 MHz and each is set through the input to 200 mVpp
 differential at the output, from an AC run at the same codes. We run the Q code at 15,
@@ -85,6 +85,9 @@ def main():
     header, netlist, folder, vdd = rb.environment()
     code, _, searched = trim_search.search_cell(header, netlist, folder, "res1")
     cpu = searched.cpu
+    # an extraction runs with its parallel devices folded, as in the search
+    if searched.start is not None:
+        netlist = searched.start.netlist
     gain = gains(header, netlist, folder, code, Q_CODE, vdd)
     amplitudes = [OUTPUT_VPP / 2 / value for value in gain]
     output = ngspice_run.run(two_tone_deck(header, netlist, code, Q_CODE, vdd, amplitudes), folder, "twotone").log
@@ -106,13 +109,20 @@ def main():
         raise rb.SimulationError(f"tones of {2 * tones[0] * 1e3:.1f} and {2 * tones[1] * 1e3:.1f} mVpp, "
                                  f"where {OUTPUT_VPP * 1e3:g} mVpp was set (res1 draws {idd * 1e6:.0f} uA)")
     im3 = 20 * np.log10(max(products) / min(tones))
-    res2_idd, seconds = idle_current(header, netlist, folder, "res2", 256, 8, vdd)
+    # res1's own configuration gives only res1, so its idle current stands in for res2's
+    if "res2" in rb.parse_subckts(Path(netlist).read_text()):
+        idle_name = "res2_idd_ua"
+        idle_idd, seconds = idle_current(header, netlist, folder, "res2", 256, 8, vdd)
+    else:
+        rb.log("res2 is not in the netlist: idle current of res1 alone, at its searched code")
+        idle_name = "res1_idle_idd_ua"
+        idle_idd, seconds = idle_current(header, netlist, folder, "res1", code, Q_CODE, vdd)
     cpu += seconds
     rb.log(f"ngspice time {cpu:.1f} s")
     print(f"im3_dbc = {im3:.2f}")
     print(f"res1_tone_mvpp = {2 * min(tones) * 1e3:.1f}")
     print(f"res1_idd_ua = {idd * 1e6:.1f}")
-    print(f"res2_idd_ua = {res2_idd * 1e6:.1f}")
+    print(f"{idle_name} = {idle_idd * 1e6:.1f}")
 
 
 if __name__ == "__main__":

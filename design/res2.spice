@@ -16,17 +16,22 @@ XMN out in VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends res2_inv
 
 * centre trim unit: two cmim in series with the switch between their midpoints
-* The midpoints sit at VSS (bit on) or near VDD (bit off), so the switch Vgs never follows
-* the signal. Their bias devices are off NMOS pseudo-resistors, since each unit that is on
-* puts a quarter of their conductance across Cb and rppd cannot reach tens of MOhm in area.
+* The midpoints sit near VSS (bit on) or well above it (bit off), so the switch Vgs never
+* follows the signal. Their bias devices are PMOS pseudo-resistors from the off line, since
+* each unit that is on puts a quarter of their conductance across Cb and rppd cannot reach
+* tens of MOhm in area. When the bit is on they also sink the switch's gate leakage (565 pA
+* at tt for the MSB), which lifted an on unit's midpoints to 0.8 V at ss_cold and left its
+* switch barely conducting while NMOS pseudo-resistors at Vgs = 0 held them. Their gates sit
+* on the off line, so a midpoint sees only a source junction, and their width follows the
+* plates, so every plate of an upper bit carries the same load.
 * Top plates face the midpoints and bottom plates the driven nets, so the bottom plates'
 * substrate capacitance stays off the midpoints, where it would take weight from the bit.
-.subckt res2_tbit p n on off VSS side=1.6e-6 plates=1 wsw=0.3e-6
+.subckt res2_tbit p n on off VSS side=1.6e-6 plates=1 wsw=0.3e-6 wpd=0.15e-6
 XCP a p cap_cmim w={side} l={side} m={plates}
 XCN b n cap_cmim w={side} l={side} m={plates}
 XS a on b VSS sg13_lv_nmos w={wsw} l=0.13u      ; width scales with the bit, MSB under 75 Ohm at ss_cold
-XBA a off off VSS sg13_lv_nmos w=0.15u l=10u    ; pseudo-resistor, 1.1 GOhm at tt, 24 MOhm at ff_hot
-XBB b off off VSS sg13_lv_nmos w=0.15u l=10u
+XPA off off a off sg13_lv_pmos w={wpd} l=10u     ; on: midpoints under 0.23 V at ss_cold, off: 0.33 V or more
+XPB off off b off sg13_lv_pmos w={wpd} l=10u
 .ends res2_tbit
 
 * Q trim unit: an rppd branch from each Rx tap, joined through the switch
@@ -151,9 +156,9 @@ XRZP ZP XP VSS res2_r4 w=8e-6 l=2.6e-6                   ; Rz
 XRZN ZN XN VSS res2_r4 w=8e-6 l=2.6e-6
 
 * cross-coupled Rx, tapped near X for the Q trim
-XRXAP OUTN TP VSS res2_r4 w=1e-6 l=36.45e-6   ; Rx 9.64 kOhm with the tap, zero damping near Q code 6 at tt
+XRXAP OUTN TP VSS res2_r4 w=1e-6 l=37.00e-6   ; Rx 9.79 kOhm with the tap, Q trim centred on the estimated wiring (1% is 1.5 Q codes)
 XRXBP TP XP VSS res2_r4 w=16e-6 l=4.2e-6                 ; 85 Ohm, 1/128 of Rx
-XRXAN OUTP TN VSS res2_r4 w=1e-6 l=36.45e-6
+XRXAN OUTP TN VSS res2_r4 w=1e-6 l=37.00e-6
 XRXBN TN XN VSS res2_r4 w=16e-6 l=4.2e-6
 
 * Q trim, binary, differential between the taps
@@ -175,31 +180,31 @@ XB0P OUTP ZP T0 t0b VSS res2_tbit side=1.6e-6 plates=1 wsw=0.3e-6    ; 4.10 fF u
 XB1P OUTP ZP T1 t1b VSS res2_tbit side=1.6e-6 plates=2 wsw=0.3e-6
 XB2P OUTP ZP T2 t2b VSS res2_tbit side=1.6e-6 plates=4 wsw=0.3e-6
 XB3P OUTP ZP T3 t3b VSS res2_tbit side=1.6e-6 plates=8 wsw=0.47e-6
-XB4P OUTP ZP T4 t4b VSS res2_tbit side=6.56e-6 plates=1 wsw=0.95e-6   ; 65.6 fF plate for 16 unit cells, one size for every upper bit so the bits stay binary at every cap corner
-XB5P OUTP ZP T5 t5b VSS res2_tbit side=6.56e-6 plates=2 wsw=1.9e-6
-XB6P OUTP ZP T6 t6b VSS res2_tbit side=6.56e-6 plates=4 wsw=3.8e-6
-XB7P OUTP ZP T7 t7b VSS res2_tbit side=6.56e-6 plates=8 wsw=7.6e-6
-XB8P OUTP ZP T8 t8b VSS res2_tbit side=6.56e-6 plates=16 wsw=15.2e-6
+XB4P OUTP ZP T4 t4b VSS res2_tbit side=6.365e-6 plates=1 wsw=0.95e-6 wpd=0.15e-6   ; 61.8 fF plate for 16 unit cells, trimmed to their extracted weight, one size for every upper bit so the bits stay binary at every cap corner
+XB5P OUTP ZP T5 t5b VSS res2_tbit side=6.365e-6 plates=2 wsw=1.9e-6 wpd=0.30e-6
+XB6P OUTP ZP T6 t6b VSS res2_tbit side=6.365e-6 plates=4 wsw=3.8e-6 wpd=0.60e-6
+XB7P OUTP ZP T7 t7b VSS res2_tbit side=6.365e-6 plates=8 wsw=7.6e-6 wpd=1.20e-6
+XB8P OUTP ZP T8 t8b VSS res2_tbit side=6.365e-6 plates=16 wsw=15.2e-6 wpd=2.40e-6
 XB0N OUTN ZN T0 t0b VSS res2_tbit side=1.6e-6 plates=1 wsw=0.3e-6
 XB1N OUTN ZN T1 t1b VSS res2_tbit side=1.6e-6 plates=2 wsw=0.3e-6
 XB2N OUTN ZN T2 t2b VSS res2_tbit side=1.6e-6 plates=4 wsw=0.3e-6
 XB3N OUTN ZN T3 t3b VSS res2_tbit side=1.6e-6 plates=8 wsw=0.47e-6
-XB4N OUTN ZN T4 t4b VSS res2_tbit side=6.56e-6 plates=1 wsw=0.95e-6
-XB5N OUTN ZN T5 t5b VSS res2_tbit side=6.56e-6 plates=2 wsw=1.9e-6
-XB6N OUTN ZN T6 t6b VSS res2_tbit side=6.56e-6 plates=4 wsw=3.8e-6
-XB7N OUTN ZN T7 t7b VSS res2_tbit side=6.56e-6 plates=8 wsw=7.6e-6
-XB8N OUTN ZN T8 t8b VSS res2_tbit side=6.56e-6 plates=16 wsw=15.2e-6
+XB4N OUTN ZN T4 t4b VSS res2_tbit side=6.365e-6 plates=1 wsw=0.95e-6 wpd=0.15e-6
+XB5N OUTN ZN T5 t5b VSS res2_tbit side=6.365e-6 plates=2 wsw=1.9e-6 wpd=0.30e-6
+XB6N OUTN ZN T6 t6b VSS res2_tbit side=6.365e-6 plates=4 wsw=3.8e-6 wpd=0.60e-6
+XB7N OUTN ZN T7 t7b VSS res2_tbit side=6.365e-6 plates=8 wsw=7.6e-6 wpd=1.20e-6
+XB8N OUTN ZN T8 t8b VSS res2_tbit side=6.365e-6 plates=16 wsw=15.2e-6 wpd=2.40e-6
 
 * centre trim of Cg, four times the Cb bank
 XG0 MP MN T0 t0b VSS res2_tbit side=1.6e-6 plates=4 wsw=0.3e-6
 XG1 MP MN T1 t1b VSS res2_tbit side=1.6e-6 plates=8 wsw=0.3e-6
 XG2 MP MN T2 t2b VSS res2_tbit side=1.6e-6 plates=16 wsw=0.47e-6
 XG3 MP MN T3 t3b VSS res2_tbit side=1.6e-6 plates=32 wsw=0.95e-6
-XG4 MP MN T4 t4b VSS res2_tbit side=13.17e-6 plates=1 wsw=1.9e-6    ; 262 fF plate for 64 unit cells
-XG5 MP MN T5 t5b VSS res2_tbit side=13.17e-6 plates=2 wsw=3.8e-6
-XG6 MP MN T6 t6b VSS res2_tbit side=13.17e-6 plates=4 wsw=7.6e-6
-XG7 MP MN T7 t7b VSS res2_tbit side=13.17e-6 plates=8 wsw=15.2e-6
-XG8 MP MN T8 t8b VSS res2_tbit side=13.17e-6 plates=16 wsw=30.4e-6
+XG4 MP MN T4 t4b VSS res2_tbit side=12.83e-6 plates=1 wsw=1.9e-6 wpd=0.15e-6    ; 249 fF plate for 64 unit cells, trimmed to their extracted weight
+XG5 MP MN T5 t5b VSS res2_tbit side=12.83e-6 plates=2 wsw=3.8e-6 wpd=0.30e-6
+XG6 MP MN T6 t6b VSS res2_tbit side=12.83e-6 plates=4 wsw=7.6e-6 wpd=0.60e-6
+XG7 MP MN T7 t7b VSS res2_tbit side=12.83e-6 plates=8 wsw=15.2e-6 wpd=1.20e-6
+XG8 MP MN T8 t8b VSS res2_tbit side=12.83e-6 plates=16 wsw=30.4e-6 wpd=2.40e-6
 
 * reset switches across Cb and Cg
 XMRP OUTP rst XP VSS sg13_lv_nmos w=2u l=0.13u
@@ -209,13 +214,13 @@ XMRG MP rst MN VSS sg13_lv_nmos w=4u l=0.13u
 * estimated wire loads
 * From the plate floor plan: the plates' bottom plates over the substrate and the buses to
 * the OTA. The trim midpoints' wiring is left to the extraction.
-Cwire_outp OUTP VSS 80f
-Cwire_outn OUTN VSS 80f
-Cwire_mp MP VSS 60f
-Cwire_mn MN VSS 60f
-Cwire_zp ZP VSS 20f
-Cwire_zn ZN VSS 20f
-Cwire_xp XP VSS 15f
-Cwire_xn XN VSS 15f
+Cwire_outp OUTP VSS 360f
+Cwire_outn OUTN VSS 370f
+Cwire_mp MP VSS 380f
+Cwire_mn MN VSS 390f
+Cwire_zp ZP VSS 160f
+Cwire_zn ZN VSS 180f
+Cwire_xp XP VSS 140f
+Cwire_xn XN VSS 140f
 
 .ends res2

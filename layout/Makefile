@@ -9,27 +9,20 @@ BUILD = ../build/layout
 PCELLS = $(BUILD)/pcells
 NETLIST ?= ../design/res1.spice
 TOP ?= res1
-# KLayout runs side by side for the PCells, each with its own TMPDIR, where the kit's
+# KLayout runs for the PCells one at a time, each with its own TMPDIR, where the kit's
 # PCell library writes its preprocessed modules under fixed names
-JOBS ?= $(shell nproc)
+JOBS = 1
 
-.PHONY: all passive drc png clean FORCE
+.PHONY: all drc png clean FORCE
 
 all: $(BUILD)/res1.gds $(BUILD)/res1_drawn.spice
-
-passive: $(BUILD)/res1_passive.gds
-
-# kit PCells, one KLayout run each
-$(BUILD)/cmim_unit.gds: pcell.py
-	mkdir -p $(BUILD)
-	klayout -zz -r pcell.py -rd cell=cmim -rd name=cmim_unit -rd params="w=1.6u,l=1.6u" -rd out=$@
 
 # the netlist's path, rewritten only when another netlist is named, so that a switch rebuilds
 $(BUILD)/netlist: FORCE
 	mkdir -p $(BUILD)
 	echo $(abspath $(NETLIST)) | cmp -s - $@ || echo $(abspath $(NETLIST)) > $@
 
-$(PCELLS)/list: res1.py $(NETLIST) $(BUILD)/netlist
+$(PCELLS)/list: res1.py res1_ota.py $(NETLIST) $(BUILD)/netlist
 	mkdir -p $(PCELLS)
 	$(PYTHON) res1.py --netlist $(NETLIST) --list > $@.new
 	xargs -P $(JOBS) -L 1 sh -c 'test -f $(PCELLS)/$$0.gds && exit 0; scratch=$$(mktemp -d); \
@@ -37,16 +30,12 @@ $(PCELLS)/list: res1.py $(NETLIST) $(BUILD)/netlist
 	  status=$$?; rm -rf $$scratch; exit $$status' < $@.new
 	mv $@.new $@
 
-$(BUILD)/res1.gds: res1.py $(BUILD)/cmim_unit.gds $(PCELLS)/list
-	$(PYTHON) res1.py --cmim $(BUILD)/cmim_unit.gds --pcells $(PCELLS) --netlist $(NETLIST) --out $@
+$(BUILD)/res1.gds: res1.py res1_ota.py $(PCELLS)/list
+	$(PYTHON) res1.py --pcells $(PCELLS) --netlist $(NETLIST) --out $@
 
 # res1's netlist as LVS sees it, without the estimated wire loads, which are ideal capacitors
 $(BUILD)/res1_drawn.spice: $(NETLIST) $(BUILD)/netlist
 	sed '/^\* estimated wire loads/,/^\.ends res1$$/{/^\.ends/!d}' $(NETLIST) > $@
-
-# res1 without its OTA, the OTA's nets on pins, for LVS of the passive part alone
-$(BUILD)/res1_passive.gds: res1.py $(BUILD)/cmim_unit.gds $(PCELLS)/list
-	$(PYTHON) res1.py --cmim $(BUILD)/cmim_unit.gds --pcells $(PCELLS) --netlist $(NETLIST) --without-ota --out $@
 
 # The deck is called directly because run_drc.py starts it with one thread per core.
 # Density is left out, since it applies to a finished chip and not to a block.
@@ -62,7 +51,7 @@ drc: $(BUILD)/$(TOP).gds
 
 png: $(BUILD)/res1.gds
 	klayout -zz -r snapshot.py -rd gds=$< -rd png=../doc/res1_layout.png \
-	  -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd width=700 -rd height=900
+	  -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd width=1000 -rd height=520
 
 clean:
 	rm -rf $(BUILD)

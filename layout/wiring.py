@@ -34,8 +34,9 @@ def main():
     print()
     for net in ("OUTP", "OUTN", "zp", "zn", "MP", "MN", "XP", "XN", "tp", "tn"):
         print(f"{net:8s} {nets[net]:8.1f} fF")
-    for prefix in ("xb0p", "xb8p", "xg0", "xg8"):
-        print(f"{prefix + '_a':8s} {nets[prefix + '_a']:8.1f} fF")
+    # every trim midpoint, a and b, of Cb's P and N banks and of Cg
+    for bank in ("xb{}p", "xb{}n", "xg{}"):
+        print(" ".join(f"{bank.format(bit)}_a,b {nets[bank.format(bit) + '_a']:.1f} {nets[bank.format(bit) + '_b']:.1f}" for bit in range(9)))
 
 
 if __name__ == "__main__":

@@ -271,13 +271,21 @@ class CellNetlist:
         return lines
 
 
-def merge_parallel_units(text):
-    """Folds a flat cell's parallel cmim units into one instance with m, and drops shorted ones.
+def symmetric(tokens):
+    params = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+    return params.get("as") == params.get("ad") and params.get("ps") == params.get("pd")
 
-    Only units with the same nets in the same order and the same size are folded, so the
-    result is exact without mismatch. A group keeps its first unit's name and is written at
-    the end of its subcircuit. Returns the text and the count of elements before and after;
-    a netlist with nothing to fold comes back unchanged.
+
+def merge_parallel_units(text):
+    """Folds a flat cell's parallel cmim units and MOS devices into one instance with m, and
+    drops shorted cmim units.
+
+    Only devices with the same nets in the same order and the same size are folded, so the
+    result is exact without mismatch. A MOS whose drain and source have equal areas and
+    perimeters is symmetric, so its drain and source are put in name order first. A group
+    keeps its first device's name and is written at the end of its subcircuit. Returns the
+    text and the count of elements before and after; a netlist with nothing to fold comes back
+    unchanged.
     """
     out, groups, order = [], {}, []
     before = after = 0
@@ -300,12 +308,16 @@ def merge_parallel_units(text):
         elif inside is not None and keyword[:1] in ("x", "c", "r", "v", "i", "b", "e", "g"):
             before += 1
             positional = [token for token in tokens[1:] if "=" not in token]
-            if (keyword.startswith("x") and positional[-1].lower() == "cap_cmim" and "m=" not in line.lower()
+            model = positional[-1].lower()
+            if (keyword.startswith("x") and model in ("cap_cmim",) + MOS_MODELS and "m=" not in line.lower()
                     and not continued):
-                if positional[0].lower() == positional[1].lower():
+                if model == "cap_cmim" and positional[0].lower() == positional[1].lower():
                     folded = True
                     continue
                 key = tuple(tokens[1:])
+                if model in MOS_MODELS and symmetric(tokens):
+                    drain, source = sorted((key[0], key[2]))
+                    key = (drain, key[1], source) + key[3:]
                 if key not in groups:
                     groups[key] = [tokens[0], 0]
                     order.append(key)

@@ -79,8 +79,8 @@ def test_every_drawn_mos_has_its_schematic_width(extracted, schematic):
 KNOWN_UNITS = {
     "xb1p": (1, ("outp", "zp"), 2, 1.6e-6, 0.3e-6),
     "xb3n": (3, ("outn", "zn"), 8, 1.6e-6, 0.47e-6),
-    "xb4p": (4, ("outp", "zp"), 1, 6.36e-6, 0.95e-6),
-    "xb8n": (8, ("outn", "zn"), 16, 6.36e-6, 15.2e-6),
+    "xb4p": (4, ("outp", "zp"), 1, 6.365e-6, 0.95e-6),
+    "xb8n": (8, ("outn", "zn"), 16, 6.365e-6, 15.2e-6),
     "xg0": (0, ("mp", "mn"), 4, 1.6e-6, 0.3e-6),
     "xg3": (3, ("mp", "mn"), 32, 1.6e-6, 0.95e-6),
     "xg4": (4, ("mp", "mn"), 1, 12.83e-6, 1.9e-6),
@@ -113,7 +113,16 @@ def test_parallel_units_folded_and_shorted_ones_dropped(extracted_text, schemati
     plates = [line for line in text.splitlines() if " cap_cmim " in line]
     # two fixed Cb and two fixed Cg groups, both sides of 27 units, six in the OTA
     assert len(plates) == 64
-    assert before - after == sum(line.count(" cap_cmim ") for line in extracted_text.splitlines()) - 64
+    mos_before = sum(1 for line in extracted_text.splitlines() if re.search(r" sg13_lv_[np]mos ", line))
+    mos_after = sum(1 for line in text.splitlines() if re.search(r" sg13_lv_[np]mos ", line))
+    assert mos_after < mos_before / 2
+    cmim_before = sum(line.count(" cap_cmim ") for line in extracted_text.splitlines())
+    assert before - after == cmim_before - 64 + mos_before - mos_after
+    # the output sinks of OUTP keep their 72 devices of 2.5 um
+    folded_cells = cn.CellNetlist(text, "res1")
+    sinks = [device for device in folded_cells.devices if device.model == "sg13_lv_nmos"
+             and device.nodes[1] == "xota_gp" and "outp" in (device.nodes[0], device.nodes[2])]
+    assert sum(device.width for device in sinks) == pytest.approx(180e-6)
     for nets, side in (("MP MN", "32.75u"), ("MN MP", "32.75u"), ("zp OUTP", "23.14u"), ("zn OUTN", "23.14u")):
         assert re.search(rf"^X\d+ {nets} cap_cmim l={side} w={side} m=2$", text, re.M), nets
     assert "VSS VSS cap_cmim" not in text

@@ -95,12 +95,14 @@ def test_extraction_converges_at_ss_cold(extraction, tmp_path):
     assert 3.5e6 < centre < 10e6
     assert resonator.runs == 1
 
-    # Levels of the smallest unit from a hand sweep of its three devices at schematic size. The
-    # switches' gate leakage lifts the on midpoints against fA in the pseudo-resistors.
+    # Levels of the smallest unit and of a Cg plate pair from a hand sweep of the switch and one
+    # PMOS pseudo-resistor at schematic size. The switches' gate leakage lifts the on midpoints
+    # until the pseudo-resistors carry it.
     start = resonator.start
-    assert start.levels[("xb0p_a", 1)] == pytest.approx(0.390, abs=0.01)
-    assert start.levels[("xb0p_b", 0)] == pytest.approx(1.076, abs=0.01)
-    assert start.levels[("xg8_a", 1)] > 0.7
+    assert start.levels[("xb0p_a", 1)] == pytest.approx(0.184, abs=0.01)
+    # an off unit's midpoints only need to stay well above the switch's grounded gate
+    assert 0.33 < start.levels[("xb0p_b", 0)] < 1.08
+    assert start.levels[("xg8_a", 1)] == pytest.approx(0.229, abs=0.01)
     assert all(slope > 0 for slope in start.slopes.values())
 
 
