@@ -305,5 +305,71 @@ plate-to-plate wiring beside every 4.1 fF unit, and the off trim units are bridg
 midpoints' wiring. Shorter landings, shared tracks in Metal3 and a taller row cut the wiring
 from 42.8 to 34.2 pF, and the trim bench then read 13.6% low at tt and 0.73% low at ff_hot,
 both at code 0 with Q near -5 (``trim`` in ``signoff/res1.toml``, CI run of 2026-12-21).
-This is not fixed. The fixed parts of Cb and Cg need larger units, which changes the
-netlist, and the trim midpoints need shielding before the extraction can hold the centre.
+The redraw on plates fixed it (next entries). Note that the 13.6% figure itself came from no DC
+solution either: the 10 ns transient that started the AC run ignored its nodesets and started
+from zero, so wherever Newton failed the search measured a resonator that was not at its
+operating point.
+
+Plate bits heavier than the unit bits
+-------------------------------------
+
+The first plates were sized from the cmim model alone, 6.56 um for 16 unit cells and 13.17 um
+for 64. On their extraction the carry from code 15 to 16 stepped by 2.05 LSB in Cb and 1.87 LSB
+in Cg instead of one, because the unit cells lose more of their weight to their
+midpoints' wiring (1.8 to 6.6 fF on Cb's bits 0 to 3, 46 to 20% of their capacitors) than a
+plate does (under 6%). A single switch
+for each plate bit made it worse: its wiring was shared by 16 plates in bit 8 and by one in bit
+4, and bit 8 of Cb came out 17 LSB heavy. We now give every pair of plates its own switch of
+wsw/plates, run each column's bottom plate 6 um beyond its end plates, and cut the plates to
+their extracted weight, 6.365 and 12.83 um. Every bit is then within 0.30 LSB of binary (first
+resonator layout, weights table), and the trim bench finds no step back at any corner on the
+extraction.
+
+Trim midpoints lifted by the switches' gate leakage
+---------------------------------------------------
+
+The first operating point of the plate extraction that was a true DC solution read the
+first resonator 0.62% off at ss_cold with the Q trim at its end, steps back of up to 18% at
+the carries into bits 6 to 8, and no resonance at code 511. In the kit's model the trim
+switch's gate leaks 565 pA at tt and 45 pA at ss_cold for the MSB's 15.2 um, while the NMOS
+pseudo-resistors, at Vgs = 0, pass 24.5 pA at tt and only 29 fA at ss_cold. An on unit's
+midpoints therefore rose until the leakage found a way out, to 0.39 to 0.82 V at ss_cold, and
+the upper bits' switches were left with 0.26 V of gate drive (sweeps of the three devices
+alone, runs ext/opdiag). The schematic's start, ngspice's transient fallback, never got near
+that level, so it could not show the fault.
+
+NMOS diodes from each midpoint to the off line held the midpoints under 0.17 V, but their gate
+poly added 1.6 fF to every midpoint whatever the size of its bit, which broke the binary
+weights (Cb's bit 8 came out 17.6 LSB heavy), and two more devices a unit would have added a
+third to the device count of the whole-circuit deck. The fix replaces the NMOS
+pseudo-resistors by PMOS ones with gate, drain and n-well on the off line and source on the
+midpoint. They pull an on unit's midpoints under 0.23 V at ss_cold and leave an off unit's at
+0.33 V or more, a midpoint sees only their source junction, and their width follows the
+plates, so the bits stay binary. The device count is unchanged.
+
+Drawn wiring over the budget on the mid nodes
+---------------------------------------------
+
+The plates' own bottom plates put about 126 fF on each M node, and the channel tracks that
+span the row of plates bring MP and MN to 390 and 401 fF, against a budget of 150 fF each that
+was set to leave the Q trim two codes at ss_cold. The wiring on M lowers the damping by
+0.0064 to 0.0070 in 1/Q per 100 fF, so at ss_cold the Q search would have ended at code 13 or beyond.
+A narrower row of plates would shorten the tracks, but the bottom plates alone take most of
+the budget. We centred the Q trim on the drawn wiring instead: Rx is 1.5% longer in both
+resonators, which moves the searched Q code by about -2.3. The extraction then leaves four Q
+codes or more at every corner, and so does the schematic of the second resonator, which
+carries the same estimated wire loads (runs me/rx at tt and ss_cold, me/trim_sch_rx_ss_hot and _ff_hot).
+
+
+Start-up bench read a ringing resonator as a slow start
+-------------------------------------------------------
+
+The ``startup`` bench holds both OTA outputs at VDD, lets go and waits for the common and
+differential output to settle within 10 mV. It ran every resonator at code 256 and Q code 8.
+With the estimated wire loads of the plate floor plan and the longer Rx, Q code 8 leaves the
+resonator slightly undamped at ss_cold, so a 6 MHz ringing grew from 1 mV to 13 mV over 10 us
+and the bench failed with "not recovered 12 us after release" for both resonators (CI run of
+2026-12-21 on commit a81510d), although the common mode was back at 0.288 V within 1 us. The
+bench now runs at Q code 15, the damped end, as the ``im3`` bench does, because it tests the
+OTA's operating point and not the resonance. At ss_cold both OTAs then recover in 0.85 and
+0.64 us, and at tt in 0.60 and 0.44 us as before (run me/startup_q15).
