@@ -13,12 +13,21 @@ Every run was
 
    signoff sim build/crossed/globand.toml BENCH --corner CORNER --out build/crossed/BENCH_CORNER -j 1
 
-on 2026-12-20, with at most two simulations at a time. The schematics are the working state
-of that day, in which both resonators have the OTA with the folded first stage and PMOS
-output drivers (``design/res1.spice`` md5 39f50ca5, ``design/res2.spice`` md5 30e5ebb6,
-every other block as in commit 6fc4835). The runs took place between 22:18 and 23:52 UTC
-with the bench scripts of that working tree, in which ``scripts/stability.py`` already
-differed from the commit. A row's limit holds at these corners as at the locked ones.
+The ``trim`` rows were run again on 2026-12-21 on the final schematics of the first
+resonator's redraw, in which the centre trims of both resonators are built from large cmim
+plates, the trim midpoints are held by PMOS pseudo-resistors and Rx is 1.5% longer
+(``design/res1.spice`` md5 786a9a91, ``design/res2.spice`` md5 10628b2d). The configuration
+``build/crossed2/globand.toml`` reads the working schematics and benches, and each run was
+``signoff sim build/crossed2/globand.toml trim --corner CORNER --out build/crossed2/trim_CORNER
+-j 1`` between 13:27 and 15:09 UTC, at most two at a time.
+
+Every other row is from 2026-12-20 and was not run again. Those runs had at most two
+simulations at a time, on the schematics of that day, in which both resonators have the OTA
+with the folded first stage and PMOS output drivers (``design/res1.spice`` md5 39f50ca5,
+``design/res2.spice`` md5 30e5ebb6, every other block as in commit 6fc4835). They took place
+between 22:18 and 23:52 UTC with the bench scripts of that working tree, in which
+``scripts/stability.py`` already differed from the commit. A row's limit holds at these
+corners as at the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +82,10 @@ Results
 -------
 
 Pairs of figures are the first and second resonator. A figure in bold misses its row. The
-``trim`` bench searches the codes at 1.2 V and gives the centre and Q at the corner's supply.
+``trim`` bench searches the codes at 1.2 V and gives the centre and Q at the corner's supply,
+and its range is the centre at codes 0 and 511 at 1.2 V. The ``trim`` rows are from the plate
+schematic of 2026-12-21, and the rows of every other bench from the earlier schematic of
+2026-12-20.
 The ``rfdac``, ``eldac``, ``bias`` and ``seq_cells`` decks have no row, and the limit given for
 the ``bias`` wake-up and READY is the specification's.
 
@@ -92,7 +104,7 @@ the ``bias`` wake-up and READY is the specification's.
      - ss_cold_bcs
      - ss_hot_bcs
      - ff_hot_wcs
-   * - ``cmp``
+   * - ``cmp`` (2026-12-20)
      - Decision valid after the edge (ns)
      - at most 20
      - 1.55
@@ -114,7 +126,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 1
      - 1
      - 1
-   * - ``stability``
+   * - ``stability`` (2026-12-20)
      - Differential phase margin, res1 and res2 (deg)
      - at least 45
      - 65.6, 60.1
@@ -158,7 +170,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.062, 0.061
      - 0.034, 0.034
      - 0.107, 0.107
-   * - ``startup``
+   * - ``startup`` (2026-12-20)
      - OTA back from both outputs at VDD, res1 and res2 (us)
      - at most 2
      - 0.49, 0.34
@@ -169,51 +181,106 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.66, 0.46
      - 0.52, 0.36
      - 0.69, 0.52
-   * - ``trim``
+   * - ``trim`` (2026-12-21)
      - Centre error after trim, res1 and res2 (%)
      - at most 0.3
-     - 0.111, 0.065
-     - 0.105, 0.054
-     - 0.047, 0.011
-     - 0.045, 0.019
-     - 0.005, 0.015
-     - 0.095, 0.081
-     - 0.155, 0.093
-     - 0.098, 0.097
+     - 0.128, 0.095
+     - 0.046, 0.066
+     - 0.052, 0.015
+     - 0.016, 0.036
+     - 0.028, 0.005
+     - 0.161, 0.127
+     - 0.139, 0.097
+     - 0.027, 0.071
+   * -
+     - Centre code found, res1 and res2 (0 to 511)
+     - 10 to 501
+     - 443, 460
+     - 470, 485
+     - 54, 66
+     - 43, 55
+     - 457, 473
+     - 470, 485
+     - 444, 460
+     - 33, 45
+   * -
+     - Range at 1.2 V, codes 0 and 511 against 6 MHz, res1 (%)
+     -
+     - +45.6, -4.6
+     - +48.9, -3.0
+     - +5.9, -31.9
+     - +4.6, -32.4
+     - +47.2, -3.7
+     - +49.2, -2.9
+     - +45.6, -4.5
+     - +3.5, -33.1
+   * -
+     - Range at 1.2 V, codes 0 and 511 against 6 MHz, res2 (%)
+     -
+     - +47.7, -3.5
+     - +51.1, -1.9
+     - +7.1, -31.1
+     - +6.0, -31.7
+     - +49.3, -2.7
+     - +51.1, -1.8
+     - +47.5, -3.5
+     - +4.9, -32.3
    * -
      - Q code found, res1 and res2 (0 to 15)
      - 2 to 13
-     - 10, 10
-     - **15**, **15**
-     - 12, 13
      - 8, 8
-     - 13, **14**
-     - **15**, **15**
-     - 9, 9
+     - **15**, 12
+     - 10, 11
+     - 7, 7
+     - 11, 11
+     - **14**, **15**
+     - 8, 9
+     - 5, 5
+   * -
+     - Q codes left at the nearer end, res1 and res2
+     - at least 2
+     - 7, 7
+     - **0**, 3
+     - 5, 4
+     - 7, 7
+     - 4, 4
+     - **1**, **0**
+     - 7, 6
      - 5, 5
    * -
      - Q at the crossing's supply, res1 and res2
      -
-     - 279, 634
-     - -78, -62
-     - -452, 15928
-     - 655, 746
-     - -35008, 590
-     - -107, -83
-     - 313, 348
-     - -1300, 9764
+     - 205, 275
+     - 3477, -50
+     - -331, 2686
+     - 3076, -1738
+     - 4336, -375
+     - 502, 255
+     - 770, 153
+     - 814, 614
+   * -
+     - Largest step back at a carry, res1 and res2 (LSB)
+     -
+     - 0.59, 0.57
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 0.45, 0.41
    * -
      - Centre shift from 1.2 V, res1 and res2 (%)
      -
-     - -0.097, -0.078
-     - 0.083, 0.069
-     - 0.079, 0.069
+     - -0.150, -0.087
+     - 0.078, 0.064
+     - 0.071, 0.063
      - 0.000, 0.000
      - 0.000, 0.000
-     - -0.117, -0.103
-     - -0.120, -0.103
-     - 0.068, 0.056
-   * - ``rfdac``
+     - -0.129, -0.117
+     - -0.113, -0.096
+     - 0.060, 0.053
+   * - ``rfdac`` (2026-12-20)
      - Pulse amplitude against 0.2 V/R, M1 path
      -
      - 1.098
@@ -235,7 +302,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.80
      - 0.78
      - 0.36
-   * - ``eldac``
+   * - ``eldac`` (2026-12-20)
      - Direct-path step (mV)
      -
      - -25.0
@@ -257,7 +324,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.80
      - 0.78
      - 0.94
-   * - ``bias``
+   * - ``bias`` (2026-12-20)
      - VCM (V)
      -
      - 0.271
@@ -290,7 +357,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.00, 0.00
      - 0.00, 0.00
      - 0.00, 0.00
-   * - ``seq_cells``
+   * - ``seq_cells`` (2026-12-20)
      - RST_N and READY at clock edge
      - READY at 24
      - 17, 24
@@ -312,7 +379,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.31
      - 0.31
      - 0.72
-   * - ``pdown``
+   * - ``pdown`` (2026-12-20)
      - Supply current powered down, IBIAS off (uA)
      - at most 5
      - 3.08
@@ -324,8 +391,8 @@ the ``bias`` wake-up and READY is the specification's.
      - 1.73
      - 4.23
 
-Of the rows that these benches carry, every one other than the two Q trim margins holds at
-every crossing. The OTAs come back from both outputs at VDD within 0.66 us at the three
+On the earlier schematic, every row of the benches other than ``trim`` that these runs carry
+held at every crossing, and the two Q trim margins missed (see below). The OTAs come back from both outputs at VDD within 0.66 us at the three
 1.08 V crossings, the smallest phase margin is 51.3 deg (second resonator, differential loop, ff_cold) and the smallest Vds - Vdsat is
 34 mV (ss_hot_bcs). READY rises on the 24th clock edge after enable at every crossing. The
 powered-down current is highest at ff_hot_wcs, 4.23 uA (3.51 uA analog and 0.72 uA logic),
@@ -345,8 +412,8 @@ corner and were not run, nor was the ``seq_cosim`` deck.
 Q trim runs out when cold with bcs passives
 -------------------------------------------
 
-At ff_cold and ss_cold_bcs the Q search of both resonators ends at code 15, the top of the
-trim, and the fixture still shows negative damping there. At the corner's supply the Q is -78
+On the schematic of 2026-12-20, the Q search of both resonators ended at code 15, the top of
+the trim, at ff_cold and ss_cold_bcs, and the fixture still showed negative damping there. At the corner's supply the Q is -78
 and -62 at ff_cold and -107 and -83 at ss_cold_bcs. At tt_bcs the second resonator stops at
 code 14. These miss ``qtrim_margin_res1`` and ``qtrim_margin_res2``, which want two codes
 left at each end. The in-loop rows ask for an abs(Q) of at least 200, and we expect ff_cold
@@ -470,6 +537,32 @@ locked corners the codes are 6 and 6 at tt, 8 and 8 at ss_cold, 3 and 3 at ss_ho
 6 at ff_hot (``trim``, private runs wf). The coarser step costs Q: at ss_hot the second
 resonator reads 196 at 1.08 V in the fixture, just under the 200 that the loop asks for.
 The other crossings were not run again on these netlists.
+
+Trim on the plate schematic
+---------------------------
+
+The centre trim reaches 6 MHz at every crossing, with a centre error of at most 0.161%
+(first resonator, ss_cold_bcs). The passive corner decides where in the range the code
+falls. With wcs passives 6 MHz lies 3.5 to 7.1% under the top of the range (code 0), and the
+codes found are 33 to 66. With bcs passives it lies 1.8 to 4.6% over the bottom (code 511),
+and the codes found are 443 to 485, so the second resonator at ff_cold and ss_cold_bcs keeps
+16 codes.
+
+The Q trim does not hold at the two cold crossings with bcs passives. The drawn floor plan's
+wire loads (360 to 400 fF on OUT and M, 110 to 180 fF on X and Z) raise the Q code found by
+about four codes against the first plate schematic, and the 1.5% longer Rx takes about 2.3
+codes back. At the sign-off corners the Q codes found are now 5 to 11, and at six crossings 5
+to 12. At ff_cold the first resonator's search ends at code 15, and at ss_cold_bcs both end
+at 14 and 15, so ``qtrim_margin_res1`` and ``qtrim_margin_res2`` miss there. The codes
+found run from 5 at ss_hot to 15 at ff_cold, a wider spread than codes 2 to 13, which leave
+two free at each end. This is listed in ``signoff/pending`` as
+``crossed_qtrim_cold_bcs``. A wider Q trim or a smaller temperature coefficient of the input
+pair's gm is the fix, and neither is built yet.
+
+Earlier runs of that day show the same. On the schematic of 12:43 with NMOS diodes on the
+midpoints and the first Rx (``build/crossed/trim_*``), the search at ff_cold and tt_bcs
+stopped on a resonator that was still undamped, and at ss_cold_bcs the bench stopped when
+ngspice's fallback transient for the operating point failed.
 
 Figures that follow rppd
 ------------------------

@@ -7,7 +7,8 @@ and ran no circuit simulation. A second reading of the plan later added cases R1
 and the review of the first cut added cases 10 to 19, which are measured. Cases 20 to 29
 come from a review of the resonator plan (folded OTA, output common mode above VCM,
 differential Q trim) by a reviewer who read only the specification, the plan and that page,
-with small decks of the kit's devices alone.
+with small decks of the kit's devices alone. Cases 30 to 38 come from the review of the
+first drawing of res1.
 Each row below gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and its status. Figures name the run that made them.
 
@@ -255,8 +256,9 @@ reader then went through the plan for the corners and model work against the bud
      - serious
      - The passive arrays of res1 drawn from the start, the OTA placed once its rows hold.
      - none beyond the final CI
-     - in progress. res1 is drawn whole with DRC clean and LVS matched in configurations
-       under build/ (``make layout``); its extraction is not simulated yet
+     - done for res1 alone. res1 is drawn whole on cmim plates, DRC clean and LVS matched,
+       and its centre is met on the extraction at every corner in ``signoff/res1.toml``
+       (rows 30 to 38)
    * - 19
      - Codes are searched at 1.2 V and the centre moves about 0.1% at 1.08 V, so an in-loop
        0.1% at every corner cannot hold.
@@ -350,3 +352,114 @@ reader then went through the plan for the corners and model work against the bud
      - Rewrite them.
      - none
      - fixed in the resonator plan
+
+Review of the drawn first resonator
+-----------------------------------
+
+The landed corners work was run whole on a fresh clone, and the first drawing of res1, its
+extraction and the benches that will read it were read. Rows 30 to 33 come from that review,
+rows 34 to 38 from a fresh reader of the plan for the redraw and for the extraction in every
+bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every bench of
+``signoff/globand.toml``, and they stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 30
+     - Every capacitor of res1 was built from 1.6 um cmim units of 4.1 fF, each with 1.1 to
+       1.6 fF of strap, landing and track, so the arrays carried 34.2 pF of wiring. The
+       extraction read 13.6% low at tt with Q near -5.
+     - serious
+     - Fixed parts and upper trim bits as large plates in common-centroid pairs, bottom
+       plates on the driven nets, unit cells only for bits 0 to 3, a wiring budget for each
+       net.
+     - ``trim`` on the extraction at every corner (centre_res1 in ``signoff/res1.toml``)
+     - fixed. The fixed parts and bits 4 to 8 are plates, bits 0 to 3 unit cells, and the
+       extraction carries 6.0 pF of wiring. Its centre after trim is 0.014, 0.120, 0.049
+       and 0.098% off at tt, ss_cold, ss_hot and ff_hot (``signoff run signoff/res1.toml``,
+       run me/res1_run)
+   * - 31
+     - The wiring alone set the miss, and its groups interact, so their shares do not add.
+     - serious
+     - A wiring budget from a sensitivity table, checked on an extraction of the new floor
+       plan.
+     - budget table in the first resonator layout page; centre_res1 on the extraction
+     - fixed, with a change. The budget (first resonator layout) was worked out beside the
+       first plate drawing. The drawing met it on OUT, Z and the couplings and missed it on
+       M (390 and 401 fF against 150) and X (119 and 106 fF against 100), so the Q trim was
+       centred on the drawn wiring with a 1.5% longer Rx. The extraction then keeps 6 MHz
+       between codes 25 and 436 and four Q codes or more at every corner
+   * - 32
+     - CI took 88.8 minutes on eight cores with the loop corners as its critical path, and
+       the extraction and the model's runs are still to come.
+     - serious
+     - Loop corners first and clear of the rest.
+     - README's CPU and wall table from the final CI
+     - open, belongs to the work that puts the extraction into every bench. The whole CI of commit a81510d took 90.7 minutes on eight cores (README)
+   * - 33
+     - The drawing script was 1,122 lines, most of them wiring 9,000 units, and it generated
+       the kit's PCells eight at a time.
+     - moderate
+     - A short script over large plates, PCells one at a time.
+     - ``make layout``; line count
+     - fixed. ``layout/res1.py`` and ``layout/res1_ota.py`` are 560 lines together against
+       1,122, and ``layout/Makefile`` generates the PCells one at a time. DRC 0 and LVS
+       matched, the planted fault caught (run me/res1_run)
+   * - 34
+     - The redraw, the extraction in every bench and a 100-minute CI do not fit one session
+       in series.
+     - serious
+     - Two work orders: the redraw judged in res1's own configuration first, then the
+       extraction in every bench.
+     - none beyond each final CI
+     - fixed in the plan. The redraw is judged in ``signoff/res1.toml`` alone
+   * - 35
+     - With the layout key in ``signoff/globand.toml`` every bench searches the extraction,
+       which took 6.3 to 14.5 minutes a corner on the first drawing, so the loop and im3
+       benches would time out.
+     - serious
+     - Search on the extraction at most 2 CPU-minutes with parallel devices folded; search
+       and a 16-clock pilot measured before the key goes in.
+     - ``trim`` bench's search CPU time on the extraction; pilot on extraction against
+       schematic
+     - fixed in part. The search on the extraction takes 39 to 66 CPU-seconds a corner, with
+       parallel cmim plates and identical parallel MOS folded (run me/res1_run). The pilot
+       and the other benches' times on the extraction belong to the next work
+   * - 36
+     - At ss_cold the extraction's operating point failed, so with the key in every bench's
+       search would start there.
+     - serious
+     - An operating point that converges at all four corners on the extraction.
+     - ``tests/test_trim_search.py`` at ss_cold on a live extraction; centre_res1 at four
+       corners
+     - fixed. The cell without capacitors is solved by Newton or gmin stepping, each trim
+       midpoint sits at its own current balance, and a run that falls back on the transient
+       operating point fails. The pytest converges at ss_cold on a live extraction, and
+       centre_res1 has a figure at every corner
+   * - 37
+     - The stability and wake benches address res1 by hierarchical names, which a flat
+       extraction does not have.
+     - serious
+     - Devices found by their terminals with the one reader, fingers' currents summed.
+     - a pytest of each lookup on a live extraction; stability and wake at one corner on it
+     - open, belongs to the work that puts the extraction into every bench
+   * - 38
+     - Unit bits and plate bits differ in edge and wiring capacitance, so at the carry into
+       the first plate bit the trim steps back and the search stops there.
+     - serious
+     - Each plate sized so that its extracted weight, wiring included, is its binary share
+       within half an LSB.
+     - ``trim`` bench prints the step at each carry and the largest step back
+     - fixed. Every plate pair has its own switch and pseudo-resistors, the plates are cut
+       to their extracted weight, and every bit is within 0.30 LSB of binary on the
+       extraction (first resonator layout). The ``trim`` bench prints the step at each carry
+       and finds no step back at any corner on the extraction. On the schematic, which has
+       no midpoint wiring, the largest step back is 0.59 LSB at ff_hot (run
+       me/trim_sch_rx_ff_hot)

@@ -11,6 +11,11 @@ schematics.
 Design after these changes
 --------------------------
 
+The table stops at the corners work. The redraw of the first resonator later replaced the
+unit cells of the fixed parts and of trim bits 4 to 8 by cmim plates, the NMOS midpoint
+pseudo-resistors by PMOS ones, and lengthened Rx by 1.5% (first resonator layout, design
+failures).
+
 ==========================  ============================  ==============================
 Item                        First cut                     Now
 ==========================  ============================  ==============================
