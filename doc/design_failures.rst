@@ -373,3 +373,30 @@ and the bench failed with "not recovered 12 us after release" for both resonator
 bench now runs at Q code 15, the damped end, as the ``im3`` bench does, because it tests the
 OTA's operating point and not the resonance. At ss_cold both OTAs then recover in 0.85 and
 0.64 us, and at tt in 0.60 and 0.44 us as before (run me/startup_q15).
+
+Whole-circuit deck stops at a sampling edge on the plate schematics
+------------------------------------------------------------------
+
+Not fixed. On the schematics of the redraw (plates, PMOS midpoint pseudo-resistors, longer
+Rx, the drawn floor plan's wire loads) the loop deck stopped with "timestep too small" at a
+rising clock edge at three corners of the CI run of 2026-12-21 on commit a81510d: at 113.000
+us at tt (trouble with node clk), 105.751 us at ss_cold (node inp_src) and 28.002 us at
+ss_hot, where ngspice first warned that an rppd segment of the second resonator's Q trim
+(bit 1, N side, off at Q code 5) was beyond its model's voltage range. ff_hot converted, at
+62.3 dB. The previous schematics converted at every corner, and every other bench of the
+sign-off holds on the new ones.
+
+Two recorded attempts, each on the loop bench at all four corners:
+
+- rshunt of 1 TOhm on every node, aimed at the off units' midpoints, which are held only by
+  leakage behind each cmim's 55 mOhm: the deck stopped at ss_cold at 13.6 us instead
+  (run me/loop_rshunt).
+- itl4 of 100 instead of 10, so that Newton takes more iterations at the edge before the
+  step is cut: ss_hot stopped again at 28.002 us, after 1,313 iterations at the last time
+  point (run me/loop_itl4).
+
+The repeat at exactly 28.002 us at ss_hot says the failure is set by the circuit's state
+there and not by chance in the decisions. The next step is a short run at ss_hot to 30 us
+that saves the second resonator's Q-trim nodes and the midpoints, with one element
+substituted at a time in a diagnostic copy (the NMOS pseudo-resistors back, the first Rx, the
+unit-cell form of the second resonator), before any change to the circuit.

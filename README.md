@@ -22,58 +22,66 @@ switches the 8 MHz sine reference at its zero crossings, so each feedback pulse 
 whole sine period and clock jitter moves almost no charge. Excess loop delay is exactly
 half a clock and is taken up by a direct path into the quantizer. Each resonator is a
 single-amplifier biquad around a folded two-stage OTA with PMOS output devices and
-push-pull NMOS sinks, with a 9-bit centre trim and a 4-bit differential Q trim
-(doc/resonator_plan.rst).
+push-pull NMOS sinks, with a 9-bit centre trim built from cmim plates and unit cells and a
+4-bit differential Q trim (doc/resonator_plan.rst, doc/res1_layout.rst).
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-21, at the corner
-named: `signoff run signoff/globand.toml` on the schematics with estimated wire loads, and
-`signoff run signoff/res1.toml` on the drawn first resonator. That whole `.ci/run` took
-97 minutes of wall time on eight cores, with the two configurations side by side. tt is 1.2 V and 27 C,
-ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number
-model does not exist yet, so no model figure is given. Every open item, with its reason, is
-in `signoff/pending`.
+Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-21 (commit a81510d),
+at the corner named: `signoff run signoff/globand.toml` on the schematics with the estimated
+wire loads of the drawn floor plan, and `signoff run signoff/res1.toml` on the drawn first
+resonator. That run failed on two benches. The start-up bench now runs at the damped end of
+the Q trim, and its row comes from that bench run again at every corner (runs
+me/startup_q15 and me/startup_q15_hot). The loop deck stopped with "timestep too small" at
+tt, ss_cold and ss_hot (2), so its rows have a figure at ff_hot alone. tt is 1.2 V and 27 C, ss_cold 1.08 V and
+-40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number model does not exist
+yet, so no model figure is given. Every open item, with its reason, is in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 71.1 | 65.0 | 63.6 | 66.0 | schematic, `loop` |
-| Tone gain over 128 clocks (not yet compared with the model) | | 0.14 dB | -0.16 dB | -0.15 dB | 0.08 dB | schematic, `loop` |
-| Closest approach of a resonator output to a rail | at least 0.15 V | 0.25 | 0.21 | 0.26 | 0.24 | schematic, `loop` |
-| Power while converting | at most 7 mW | 4.01 | 3.22 | 3.44 | 4.79 | schematic, `loop` |
-| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.015 | -0.212 | -0.109 | +0.065 | schematic, `loop` |
-| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.066 | -0.115 | -0.145 | -0.053 | schematic, `loop` |
-| Q inside the loop, first and second resonator (fitted) | abs at least 200 | -635, -379 | 333, 473 | 257, 184 | -895, -788 | schematic, `loop` |
-| First resonator centre after trim, in the fixture | within 0.3% | 0.017 | 0.134 | 0.046 | 0.110 | schematic, `trim` (1) |
-| Second resonator centre after trim, in the fixture | within 0.3% | 0.004 | 0.027 | 0.053 | 0.042 | schematic, `trim` |
-| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.083, -0.072 | -0.076, -0.064 | +0.061, +0.048 | schematic, `trim` (%) |
-| Q codes left at the nearer end (first, second) | at least 2 | 6, 6 | 7, 7 | 3, 3 | 6, 6 | schematic, `trim` |
-| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -62.6 | -60.4 | -58.9 | -55.4 | schematic, `im3` (1) |
-| Phase margin, differential loops (first, second) | at least 45 deg | 65.3, 60.0 | 64.8, 59.8 | 70.6, 66.1 | 65.0, 59.4 | schematic, `stability` |
-| Phase margin, common-mode loops (first, second) | at least 45 deg | 60.9, 57.9 | 62.9, 60.4 | 60.1, 57.4 | 56.8, 53.3 | schematic, `stability` |
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | stopped (2) | stopped (2) | stopped (2) | 62.3 | schematic, `loop` |
+| Tone gain over 128 clocks (not yet compared with the model) | | | | | 0.25 dB | schematic, `loop` |
+| Closest approach of a resonator output to a rail | at least 0.15 V | | | | 0.23 | schematic, `loop` |
+| Power while converting | at most 7 mW | stopped (2) | | | 4.79 | schematic, `loop` |
+| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | | | | +0.054 | schematic, `loop` |
+| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | | | | +0.002 | schematic, `loop` |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | | | | -607, -337 | schematic, `loop` |
+| First resonator centre after trim, in the fixture | within 0.3% | 0.023 | 0.112 | 0.049 | 0.122 | schematic, `trim` (1) |
+| Second resonator centre after trim, in the fixture | within 0.3% | 0.030 | 0.131 | 0.048 | 0.097 | schematic, `trim` |
+| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.093, -0.083 | -0.083, -0.072 | +0.100, +0.105 | schematic, `trim` (%) |
+| Q codes left at the nearer end (first, second) | at least 2 | 6, 6 | 5, 4 | 5, 5 | 7, 7 | schematic, `trim` |
+| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -62.3 | -61.5 | -58.4 | -54.0 | schematic, `im3` (1) |
+| Phase margin, differential loops (first, second) | at least 45 deg | 63.9, 57.5 | 63.0, 57.0 | 69.5, 64.0 | 63.4, 56.9 | schematic, `stability` |
+| Phase margin, common-mode loops (first, second) | at least 45 deg | 58.8, 54.8 | 61.4, 58.1 | 58.6, 54.9 | 54.3, 49.6 | schematic, `stability` |
 | Phase margin of the VCM buffer, 0 to 20 pF | at least 45 deg | 81.7 | 78.3 | 80.4 | 81.9 | schematic, `stability` |
 | Smallest Vds - Vdsat in each OTA (first, second) | at least 0 V | 0.101, 0.101 | 0.052, 0.052 | 0.031, 0.031 | 0.073, 0.073 | schematic, `stability` |
-| OTA back at its operating point after both outputs at VDD | at most 2 us | 0.60, 0.44 | 0.85, 0.64 | 0.64, 0.49 | 0.44, 0.31 | schematic, `startup` |
+| OTA back at its operating point after both outputs at VDD | at most 2 us | 0.60, 0.44 | 0.85, 0.64 | 0.64, 0.50 | 0.44, 0.32 | schematic, `startup` |
 | Comparator decision valid, inputs of 1 mV down to 0 | at most 20 ns | 1.50 | 3.04 | 2.48 | 1.06 | schematic, `cmp` |
-| Supply current powered down, IBIAS off | at most 5 uA | | | | 4.02 | schematic, `pdown` |
-| Common-mode error 2 us after enable | at most 10 mV | 1.2 | 0.3 | 0.7 | 2.5 | schematic, `wake` |
-| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.08 | 0.09 | 0.13 | 0.10 | schematic, `wake` |
+| Supply current powered down, IBIAS off | at most 5 uA | | | | 2.22 | schematic, `pdown` |
+| Common-mode error 2 us after enable | at most 10 mV | 1.3 | 0.3 | 0.8 | 2.6 | schematic, `wake` |
+| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.09 | 0.12 | 0.16 | 0.10 | schematic, `wake` |
 | READY after enable | 24 clocks | 24 | 24 | 24 | 24 | schematic, `wake` |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus, `seq` |
 | Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
-| First resonator drawn: DRC items, LVS, area | 0, match | 0, match, 0.522 mm2 | | | | layout, `signoff/res1.toml` |
-| First resonator centre after trim, on its extraction | within 0.3% | -13.6 | no value (2) | no value (2) | -0.73 | extracted layout, `trim` in `signoff/res1.toml` |
+| First resonator drawn: DRC items, LVS, area, wiring | 0, match | 0, match, 0.407 mm2, 6.02 pF | | | | layout, `signoff/res1.toml` |
+| First resonator centre after trim, on its extraction | within 0.3% | 0.014 | 0.120 | 0.049 | 0.098 | extracted layout, `trim` in `signoff/res1.toml` |
+| First resonator code and Q code on its extraction | 10 to 501, 2 to 13 | 213, 8 | 47, 9 | 25, 4 | 436, 7 | extracted layout, `trim` in `signoff/res1.toml` |
+| Largest step back at a carry of the centre trim, on the extraction | | 0 | 0 | 0 | 0 | extracted layout, `trim` in `signoff/res1.toml` (LSB) |
 
 (1) The specification judges these rows on the first resonator's extracted layout. res1 is
-drawn whole and passes DRC and LVS in `signoff/res1.toml`, whose trim bench runs on the
-extraction, but the arrays' wiring (34.2 pF in all, 1.1 to 1.6 fF beside each 4.1 fF unit)
-pulls the extracted resonator far below 6 MHz with negative Q at every code
-(doc/res1_layout.rst). The whole-circuit benches and these rows therefore still use the
-schematic with its estimated wire loads.
+drawn on cmim plates and its centre is met on its extraction at every corner in
+`signoff/res1.toml` (doc/res1_layout.rst), but its layout key is not in
+`signoff/globand.toml` yet, so the whole-circuit benches and these rows still use the
+schematic with the estimated wire loads of the drawn floor plan. IM3 on the extraction is
+run by `make im3-extracted` and is recorded in doc/resonator_attempts.rst, not in CI.
 
-(2) At ss_cold the AC run's operating point failed, and at ss_hot the search found no
-resonance at code 511 (about 4.43 MHz at code 0). At tt and ff_hot the search ended at code
-0 with Q near -5.
+(2) The loop deck stopped with "timestep too small" at a sampling edge of the clock: at
+113.000 us at tt, 105.751 us at ss_cold and 28.002 us at ss_hot, where a resistor of the
+second resonator's Q trim (bit 1, N side) reported a voltage beyond its model's range just
+before. Run again with rshunt of 1 TOhm on every node, the deck stopped at ss_cold at 13.6 us,
+and with itl4 of 100 it stopped at ss_hot at the same 28.002 us (runs me/loop_rshunt and
+me/loop_itl4), so neither option went into the bench. The cause is not found
+(doc/design_failures.rst). The previous schematics converted at every corner.
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
 quads with their switches held in one state, the wire loads of the core, the direct path's
@@ -90,7 +98,8 @@ The fixture's own operating point also leaves the trim units' midpoints short of
 reads the first resonator about 0.09% low at tt. At ss_cold the first resonator adds the
 integration's share to a search residual and a supply shift of -0.083%, and misses 0.15%.
 
-The pdown figure at ff_hot splits into 0.72 uA of logic and 3.29 uA of analog current. The
+The pdown figure at ff_hot splits into 0.72 uA of logic and 1.49 uA of analog current. Before the
+trim units' NMOS pseudo-resistors were replaced by PMOS ones, the analog part read 3.29 uA. The
 comparator deck (`cmp`) runs five comparators side by side with inputs of 1 mV, 100 uV,
 10 uV, 1 uV and 0 after either previous decision. At every corner each one gives valid
 levels well before the retiming edge. The DAC, direct-path and bias decks (`rfdac`,
@@ -105,28 +114,26 @@ without it to 0.004% and 3% (1326 against 1848 CPU-seconds on a loaded machine, 
 `loop_tt_short_xtrtol` and `loop_tt_short` of `bench/loop.py --clocks 312`). The decisions
 part after about a hundred clocks, as two runs of a 1-bit loop do.
 
-Wall time of each bench in the run above, one ngspice thread a run, with every core busy:
+Wall time of each bench in that `.ci/run` (commit a81510d, 90.7 minutes in all on eight
+cores), one ngspice thread a run. Beside it ran, at the lowest priority, four IM3 runs on the
+first resonator's extraction and two crossed-corner trim runs, which took the cores that the
+sign-off left idle.
 
 | Bench | Time a corner |
 |---|---|
-| `loop`, 1080 clocks with the in-place trim search (about 1 to 3 minutes of it) | 78 to 90 min |
-| `im3` with its trim search | 22 to 25 min |
-| `wake` (trim search, settled run and wake-up run) | 14 to 17 min |
-| `pdown` (ff_hot) | 4.0 min |
-| `trim` | 1.5 to 6.1 min |
-| `stability` with its trim search and the VCM buffer | 0.8 to 4.3 min |
-| `cmp`, `startup` | 1.5 min, under 1.7 min |
-| `seq`, `flow` | under 1 s, 1.9 min |
-| `trim` on res1's extraction (`signoff/res1.toml`) | 6.3 to 14.5 min |
+| `loop`, 1080 clocks with the in-place trim search | 67 to 75 min (ss_hot stopped after 21 min) |
+| `im3` with its trim search | 19 to 20 min |
+| `wake` (trim search, settled run and wake-up run) | 15 to 17 min |
+| `pdown` (ff_hot) | 4 min |
+| `trim` | 7 to 10 min |
+| `stability` with its trim search and the VCM buffer | 2 to 4 min |
+| `startup` | about 1 min |
+| `trim` on res1's extraction (`signoff/res1.toml`) | 4 to 5 min |
 
-The loop bench misses its budget of 45 CPU-minutes a corner (72 to 82 CPU-minutes in the
-run above), and the whole run its 75 minutes. The res1 configuration's trim runs share the
-cores with the loop decks for their first quarter of an hour, which added about 8 minutes to
-the loop bench against the run before, where it ran alone. The loop deck takes 117 to 119
-time points and 464 to 514 Newton iterations a clock at every corner (run above), so the time a clock
-(about 4 s) is set by the PSP device loads with all eight cores busy. The first cut's deck,
-without xtrtol, was recorded at 51 CPU-minutes at tt (2.8 s a clock), so the machine itself
-runs this deck about twice as slowly when every core is busy.
+The trim search on the extraction now takes 39 to 66 CPU-seconds a corner, against 6 to 15
+minutes on the unit-cell drawing, because it starts from a DC operating point and folds the
+extraction's parallel plates and devices. The loop bench still misses its budget of 45
+CPU-minutes a corner (70 CPU-minutes at ff_hot), and the whole run its 75 minutes.
 
 ## Use
 
@@ -141,6 +148,13 @@ Tests, after `make all`, because one of them extracts the drawn first resonator 
 
 ```
 python3 -m pytest -q tests
+```
+
+IM3 of the drawn first resonator on its extraction, at the four corners side by side
+(about an hour on four cores, not part of CI):
+
+```
+make im3-extracted
 ```
 
 The project needs `signoff`, the sign-off command installed on the design machines (read
