@@ -396,7 +396,11 @@ Two recorded attempts, each on the loop bench at all four corners:
   point (run me/loop_itl4).
 
 The repeat at exactly 28.002 us at ss_hot says the failure is set by the circuit's state
-there and not by chance in the decisions. The next step is a short run at ss_hot to 30 us
-that saves the second resonator's Q-trim nodes and the midpoints, with one element
-substituted at a time in a diagnostic copy (the NMOS pseudo-resistors back, the first Rx, the
-unit-cell form of the second resonator), before any change to the circuit.
+there and not by chance in the decisions. Short runs of the deck at ss_hot to 30 us (240
+clocks, diagnostic copies under build/diag) reproduce the stop at 28.002 us on the present
+schematics and run through to 30 us with any one of three substitutions in the second
+resonator: its schematic before the redraw, its NMOS pseudo-resistors back in place of the
+PMOS ones, or its first Rx. Each substitution also changes the trim codes and the trajectory,
+so these runs do not yet name the cause. The next step is to save the second resonator's
+Q-trim nodes and midpoints around 28 us on the present schematics, and to run the full
+record at every corner before any change to the circuit.
