@@ -409,9 +409,11 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
      - moderate
      - A short script over large plates, PCells one at a time.
      - ``make layout``; line count
-     - fixed. ``layout/res1.py`` and ``layout/res1_ota.py`` are 560 lines together against
-       1,122, and ``layout/Makefile`` generates the PCells one at a time. DRC 0 and LVS
-       matched, the planted fault caught (run me/res1_run)
+     - open in part. ``layout/res1.py`` and ``layout/res1_ota.py`` are 551 lines together
+       against 1,122, under half but not well under it. A second pass merged the repeated
+       wiring and drew the same GDS (XOR of the flattened cell empty on all 31 layers, texts
+       identical); the rest is working code. ``layout/Makefile`` generates the PCells one at
+       a time. DRC 0 and LVS matched, the planted fault caught (run me/res1_run)
    * - 34
      - The redraw, the extraction in every bench and a 100-minute CI do not fit one session
        in series.

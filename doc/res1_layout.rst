@@ -1,7 +1,7 @@
 First resonator layout
 ======================
 
-The first resonator is drawn by ``layout/res1.py`` (479 lines) and ``layout/res1_ota.py`` (81
+The first resonator is drawn by ``layout/res1.py`` (472 lines) and ``layout/res1_ota.py`` (79
 lines), gdstk scripts that read every size from ``design/res1.spice`` and place the kit's
 PCells, each generated once in KLayout by ``layout/pcell.py``. They draw no general routing:
 the capacitors are kit ``cap_cmim`` plates, and every terminal reaches a Metal2 channel through
