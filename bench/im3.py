@@ -40,7 +40,7 @@ def gains(header, netlist, folder, code, qcode, supply):
     return values["g1"], values["g2"]
 
 
-def two_tone_deck(header, netlist, code, qcode, supply, amplitudes):
+def two_tone_deck(header, netlist, folder, code, qcode, supply, amplitudes):
     lines = ["res1 two-tone", f".include {header}", f".include {netlist}"]
     fixture = rb.fixture("res1", code, qcode, supply, drive=False, cells=rb.CellNetlist.read(netlist, "res1"))
     fixture = [line for line in fixture if not line.startswith(("VIP ", "VIN "))]
@@ -54,7 +54,9 @@ def two_tone_deck(header, netlist, code, qcode, supply, amplitudes):
     lines += fixture
     # the run finds no DC operating point, and the transient one leaves the trim midpoints far
     # from where the macro holds them; their bias devices then add IM3 of their own
-    lines += wc.midpoint_conditions(Path(netlist).read_text(), "res1", code, supply, "xdut.")
+    cells = Path(netlist).read_text()
+    levels = wc.midpoint_levels(Path(header).read_text(), cells, "res1", supply, folder)
+    lines += wc.midpoint_conditions(cells, "res1", code, levels, "xdut.")
     lines += [rb.OPTIONS, ".control", "set num_threads=1",
               "save v(outp) v(outn) i(vdd)",
               f"tran {STEP_S} {stop} 0 {STEP_S}",
@@ -90,7 +92,7 @@ def main():
         netlist = searched.start.netlist
     gain = gains(header, netlist, folder, code, Q_CODE, vdd)
     amplitudes = [OUTPUT_VPP / 2 / value for value in gain]
-    output = ngspice_run.run(two_tone_deck(header, netlist, code, Q_CODE, vdd, amplitudes), folder, "twotone").log
+    output = ngspice_run.run(two_tone_deck(header, netlist, folder, code, Q_CODE, vdd, amplitudes), folder, "twotone").log
     cpu += rb.cpu_seconds(output)
     idd = -rb.read_values(output, ["idd"])["idd"]
     data = np.loadtxt(folder / "record.txt")

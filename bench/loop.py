@@ -36,13 +36,13 @@ def build(header, cells, codes, vdd, clocks, folder):
     # still far below the resonators' own 1/Q
     body += [".options reltol=1e-3 method=gear"]
     body += wc.stimulus(vdd, TONE_HZ, LEVEL_DBFS) + wc.code_sources(codes, vdd) + wc.instance("cosim")
-    body += wc.trim_initial_conditions(cells, codes, vdd, "xcore.")
+    body += wc.trim_initial_conditions(header, cells, codes, vdd, "xcore.", folder)
     probes = ["v(DOUT)", "v(READY)", "i(vdd)"] + [f"v({node})" for node in OUTPUTS]
-    # The co-simulated sequencer makes ngspice force trtol to 1. xtrtol puts the default 7
-    # back, which takes a third of the time points out of the run.
+    # The co-simulated sequencer makes ngspice force trtol to 1, and we keep it there. With the
+    # default of 7 put back (set xtrtol=7) the run took a third fewer time points, but it stopped
+    # with "timestep too small" just after a sampling edge now and then (design failures).
     control = [
         "save " + " ".join(probes),
-        "set xtrtol=7",
         f"tran 0.5n {stop:.4e} 0 2n uic",
         "rusage all",
         "wrdata loop_wave.txt " + " ".join(probes),

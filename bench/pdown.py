@@ -13,7 +13,7 @@ SETTLE_S = 1e-6
 WINDOW_S = 2e-6
 
 
-def build(header, cells, vdd):
+def build(header, cells, vdd, folder):
     trims, qtrims = wc.pin_names()
     body = wc.includes(header, cells, "cells")
     body += [".options reltol=1e-4 method=gear"]
@@ -29,7 +29,7 @@ def build(header, cells, vdd):
         "cw_rst_n rst_n VSS 40f",
         "cw_cken cken VSS 40f",
     ]
-    body += wc.trim_initial_conditions(cells, wc.Codes(), vdd, "xcore.")
+    body += wc.trim_initial_conditions(header, cells, wc.Codes(), vdd, "xcore.", folder)
     start, stop = SETTLE_S, SETTLE_S + WINDOW_S
     control = [
         "save i(vdd) i(vdd_logic) v(pd_n) v(cken)",
@@ -47,7 +47,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, cells = ngspice_run.header_and_cells()
-    run = ngspice_run.run(build(header, cells, vdd), folder, "pdown")
+    run = ngspice_run.run(build(header, cells, vdd, folder), folder, "pdown")
     results = ngspice_run.echoed(run.log, "pdown_results")
     if results["pd_n_max"] > 0.1 * vdd or results["cken_max"] > 0.1 * vdd:
         raise ngspice_run.SimulationError("PD_N or CKEN rose while EN was low")

@@ -74,11 +74,11 @@ def common_modes(wave, prefix):
     return values
 
 
-def wake_deck(header, cells, codes, vdd):
+def wake_deck(header, cells, codes, vdd, folder):
     voltages, currents = probes("xdut.xcore.")
     body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
     body += wc.stimulus(vdd, 6.010e6, None) + wc.code_sources(codes, vdd) + wc.instance("cells")
-    body += wc.trim_initial_conditions(cells, codes, vdd, "xdut.xcore.")
+    body += wc.trim_initial_conditions(header, cells, codes, vdd, "xdut.xcore.", folder)
     stop = wc.edge_time(25)
     names = voltages + currents + ["v(READY)"]
     control = [
@@ -89,7 +89,7 @@ def wake_deck(header, cells, codes, vdd):
     return wc.deck("* GLOBAND wake-up from power-down", body, control), names
 
 
-def settled_deck(header, cells, codes, vdd):
+def settled_deck(header, cells, codes, vdd, folder):
     voltages, currents = probes("xcore.")
     trims, qtrims = wc.pin_names()
     body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
@@ -103,7 +103,7 @@ def settled_deck(header, cells, codes, vdd):
         f"vcken cken 0 pwl(0 0 {wc.RAMP_S} {vdd})",
         f"xcore VDD VSS INP INN REFP REFN VCM CLK IBIAS DOUT pd_n rst_n cken {' '.join(trims + qtrims)} globand_core",
     ]
-    body += wc.trim_initial_conditions(cells, codes, vdd, "xcore.")
+    body += wc.trim_initial_conditions(header, cells, codes, vdd, "xcore.", folder)
     names = voltages + currents
     control = [
         "save " + " ".join(names),
@@ -120,10 +120,10 @@ def main():
 
     # the codes that the radio would load at this corner, since mid codes leave the loop detuned
     codes, found = trim_search.searched_codes(folder / "trim")
-    text, names = settled_deck(header, cells, codes, vdd)
+    text, names = settled_deck(header, cells, codes, vdd, folder)
     settled_run = ngspice_run.run(text, folder, "settled")
     settled = wc.read_wrdata(folder / "settled_wave.txt", names)
-    text, names = wake_deck(header, cells, codes, vdd)
+    text, names = wake_deck(header, cells, codes, vdd, folder)
     wake_run = ngspice_run.run(text, folder, "wake")
     wake = wc.read_wrdata(folder / "wake_wave.txt", names)
 

@@ -361,6 +361,18 @@ codes or more at every corner, and so does the schematic of the second resonator
 carries the same estimated wire loads (runs me/rx at tt and ss_cold, me/trim_sch_rx_ss_hot and _ff_hot).
 
 
+Cb's dummy plates drawn at Cg's length
+---------------------------------------
+
+A dummy plate takes the size of the fixed plate beside it, but the drawing script kept those
+sizes by net name, and all four dummies are named VSS, so the last one (beside Cg, 32.75 um)
+set all four. Cb's two dummies were drawn 4 by 32.75 um instead of 4 by 23.14 um, taller than
+the plates they guard. LVS drops shorted dummies, so neither LVS nor the trim bench saw it. It
+was found by reading the script while the layout was folded into fewer lines. The sizes are
+now kept by position in the row, and the XOR against the previous GDS differs only at the two
+dummies (MIM, Metal5 and TopMetal1 over 77 to 100 um2).
+
+
 Start-up bench read a ringing resonator as a slow start
 -------------------------------------------------------
 
@@ -377,14 +389,14 @@ OTA's operating point and not the resonance. At ss_cold both OTAs then recover i
 Whole-circuit deck stops at a sampling edge on the plate schematics
 ------------------------------------------------------------------
 
-Not fixed. On the schematics of the redraw (plates, PMOS midpoint pseudo-resistors, longer
-Rx, the drawn floor plan's wire loads) the loop deck stopped with "timestep too small" at a
-rising clock edge at three corners of the CI run of 2026-12-21 on commit a81510d: at 113.000
-us at tt (trouble with node clk), 105.751 us at ss_cold (node inp_src) and 28.002 us at
-ss_hot, where ngspice first warned that an rppd segment of the second resonator's Q trim
-(bit 1, N side, off at Q code 5) was beyond its model's voltage range. ff_hot converted, at
-62.3 dB. The previous schematics converted at every corner, and every other bench of the
-sign-off holds on the new ones.
+On the schematics of the redraw (plates, PMOS midpoint pseudo-resistors, longer Rx, the drawn
+floor plan's wire loads) the loop deck stopped with "timestep too small" at a rising clock
+edge at three corners of the CI run of 2026-12-21 on commit a81510d: at 113.000 us at tt
+(trouble with node clk), 105.751 us at ss_cold (node inp_src) and 28.002 us at ss_hot, where
+ngspice first warned that an rppd segment of the second resonator's Q trim (bit 1, N side, off
+at Q code 5) was beyond its model's voltage range. ff_hot converted, at 62.3 dB. The previous
+schematics converted at every corner, and every other bench of the sign-off holds on the new
+ones.
 
 Two recorded attempts, each on the loop bench at all four corners:
 
@@ -397,10 +409,94 @@ Two recorded attempts, each on the loop bench at all four corners:
 
 The repeat at exactly 28.002 us at ss_hot says the failure is set by the circuit's state
 there and not by chance in the decisions. Short runs of the deck at ss_hot to 30 us (240
-clocks, diagnostic copies under build/diag) reproduce the stop at 28.002 us on the present
-schematics and run through to 30 us with any one of three substitutions in the second
+clocks, diagnostic copies under build/diag) reproduced the stop at 28.002 us on the present
+schematics and ran through to 30 us with any one of three substitutions in the second
 resonator: its schematic before the redraw, its NMOS pseudo-resistors back in place of the
 PMOS ones, or its first Rx. Each substitution also changes the trim codes and the trajectory,
-so these runs do not yet name the cause. The next step is to save the second resonator's
-Q-trim nodes and midpoints around 28 us on the present schematics, and to run the full
-record at every corner before any change to the circuit.
+so these runs do not name the cause. A saved record around the stop shows the comparator
+deciding (its outputs switching from 28.0003 to 28.0012 us) and the master latch of a DAC
+flip-flop toggling when Newton fails, and the rppd warnings start only once the solution has
+diverged. A restart from the saved node voltages does not reproduce the stop, because the
+compact models' internal nodes take no initial condition.
+
+Third attempt, options of the simulator on the loop bench's own ss_hot deck run to 30 us
+(runs me/loop_stop_ss_hot_*, one ngspice thread each):
+
+=========================================  ==========================  =========  ===========
+Deck                                       Result at 30 us             CPU s      Points a clock
+=========================================  ==========================  =========  ===========
+as the bench wrote it (trtol 7)            stops at 28.0017 us         288        118
+gmin 1e-10 instead of 1e-12                stops at 28.0017 us         290        118
+trtol 1 (no ``set xtrtol=7``)              runs through                472        174
+cshunt 1e-17 F on every circuit node       runs through                312        116
+cshunt 1e-16 F on every circuit node       runs through                325        117
+=========================================  ==========================  =========  ===========
+
+gmin left the run unchanged to the iteration (111,331 iterations in both), so it does not
+reach the compact models. The decisions of the runs that go through part from the stopped
+run's after 19 to 36 clocks, as two runs of a 1-bit loop do, so a run that goes through has
+only left the state of 28.0017 us behind. cshunt of 1e-16 went into the bench first, because
+it cost no time points, and the full bench then ran through at all four corners (run
+me/loop_cshunt). With the trim midpoints started at their DC levels (next section) the same
+deck stopped again at ss_hot, at 6.877 us (run me/loop_ic), so cshunt had only moved the
+trajectory.
+
+The stop at 6.877 us comes 55 clocks in and reproduces in 90 seconds, so it was saved whole
+(diagnostic copy A under build/diag). The comparator had 24 mV at its input, far from a
+marginal decision. The last accepted step spanned 0.44 ns of its output's rise from 0 to
+0.63 V, and that point left internal nodes of the DAC flip-flops 0.19 V above VDD and of the
+comparator's latch 0.13 V below VSS. From there Newton failed at every step down to 2.5e-21 s.
+With trtol at 7 the truncation-error control takes steps that are too long for the
+regeneration. The same deck ran through with trtol 1 (132 s against 87 s to 7 us), with
+reltol 1e-4 (161 s) and, by chance of the trajectory again, without cshunt or with 1e-17.
+
+The fix keeps trtol at the 1 that ngspice sets for XSPICE decks (no ``set xtrtol=7``) and
+adds no shunt capacitors. The full bench then ran through at all four corners (run me/loop_q,
+figures in the README): 65.1, 67.3, 62.1 and 64.2 dB at tt, ss_cold, ss_hot and ff_hot, with
+173 to 178 time points a clock against 116 to 118, and 50 to 53 CPU-minutes a corner with
+eight runs side by side on the eight cores.
+
+
+Trim midpoints started at VDD after the pseudo-resistors became PMOS
+--------------------------------------------------------------------
+
+The whole-circuit decks and the IM3 bench start every trim midpoint with ``.ic``, because
+the deck cannot find them a DC operating point and they would crawl for milliseconds. The
+levels (VDD for an off unit, VSS for an on unit) were right for the NMOS pseudo-resistors
+and were kept when PMOS ones replaced them. With PMOS an off unit's midpoints settle at 0.44
+to 0.72 V at tt, 0.40 to 0.61 V at ss_cold, 0.81 to 1.04 V at ss_hot and 0.82 to 1.30 V at
+ff_hot, and an on unit's at 0.04 to 0.22 V. Each bench now solves those levels once from a DC
+deck that holds a copy of every unit's own switch and pseudo-resistors at each state
+(``midpoint_levels`` in ``scripts/whole_circuit.py``), and starts the midpoints there.
+
+The change moved IM3 of the first resonator on the schematic from -62.3 to -65.3 dBc at tt
+and left ss_cold, ss_hot and ff_hot within 0.4 dB (-61.6, -58.4 and -54.4 dBc, run me/im3_ic).
+It did not move the in-loop centres. Runs me/loop_cshunt (old levels, trtol 7, cshunt) and
+me/loop_q (new levels, trtol 1) agree within 0.008% on both resonators at every corner, so
+the levels are not the cause of the offset in the next section.
+
+
+Resonators read low inside the loop on the plate schematics
+-----------------------------------------------------------
+
+Not fixed. With the loop deck running at every corner again, both resonators read lower
+inside the loop than the trim fixture reads at the same codes and supply, by more than on
+the schematics before the redraw (0.03 to 0.10% there):
+
+===========  ==============================  ==============================
+Corner       First resonator, loop/fixture   Second resonator, loop/fixture
+===========  ==============================  ==============================
+tt           -0.132 / +0.023 %               -0.223 / -0.030 %
+ss_cold      -0.338 / -0.112 %               -0.371 / -0.131 %
+ss_hot       -0.274 / -0.049 %               -0.303 / -0.048 %
+ff_hot       +0.060 / +0.122 %               +0.004 / +0.097 %
+===========  ==============================  ==============================
+
+(run me/loop_q.) The offset is largest where the codes are low (33 to 66 at the slow corners,
+most trim units off) and the supply is low, and smallest at ff_hot (codes 443 and 460). It
+does not depend on the trim midpoints' start (previous section), nor on trtol or cshunt
+(within 0.008% between runs me/loop_cshunt and me/loop_q), so it is neither the start nor the
+time-step control around the edges. The rows inloop_centre_res1_tt, inloop_centre_res2_tt,
+inloop_centre_res1 and inloop_centre_res2 are missed, and stand in signoff/pending with these
+figures. Short runs at ss_hot to 26 us with a four times shorter maximum step and with the
+trapezoidal rule (diagnostic copies ss_hot_p_* under build/diag) are the next measurement.

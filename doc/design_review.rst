@@ -171,15 +171,13 @@ reader then went through the plan for the corners and model work against the bud
      - serious
      - Trim searched in a fixture that carries the loop's own loads.
      - ``loop`` bench prints each resonator's in-loop centre and Q, fitted from its own run.
-     - fixed in the bench, open in part. The fixture is built from the design
-       netlists. In-loop centres from the CI run: -0.015 and -0.066% at tt, -0.212
-       and -0.115% at ss_cold, -0.109 and -0.145% at ss_hot, +0.065 and -0.053% at ff_hot
-       (``loop``), so the first resonator misses 0.15% at ss_cold. The loop deck's Gear
-       integration reads each resonance 0.12 to 0.14% below the trapezoidal rule at 2 ns
-       steps, and the trapezoidal rule rings on stiff gate nodes and stopped the loop at tt
-       and ss_cold (design failures, runs numint). The fixture's own operating point leaves
-       the trim midpoints short of DC, which reads res1 0.09% low at tt (run ext/settled).
-       Listed
+     - fixed in the bench, open. The fixture is built from the design netlists. On the
+       plate schematics both resonators read 0.06 to 0.26% lower inside the loop than in
+       the fixture, most where the codes and the supply are low: -0.132 and -0.223% at tt,
+       -0.338 and -0.371% at ss_cold, -0.274 and -0.303% at ss_hot, +0.060 and +0.004% at
+       ff_hot (run me/loop_q). The trim midpoints' start, trtol and cshunt do not move it,
+       and the cause is not found (design failures). Before the redraw the offset was 0.03
+       to 0.10%, most of it Gear's second order at 2 ns steps (runs numint). Listed
    * - 11
      - IM3 of res1 is -51.5 dBc at tt and -44.8 at ff_hot, set by the NMOS devices' headroom
        under a 0.3 V common mode. The first stage's load cascode is 93 mV in triode at ff_hot.
@@ -189,9 +187,10 @@ reader then went through the plan for the corners and model work against the bud
      - ``im3`` at every corner, ``stability`` bench's smallest Vds - Vdsat at every corner.
      - open in part. The reworked OTA (folded first stage, PMOS output devices, push-pull
        sinks) is in both resonators, and every OTA device stays 31 mV or more out of triode
-       (``stability``, CI run). IM3 reads -62.6 dBc at tt, -60.4 at ss_cold, -58.9 at ss_hot
-       and -55.4 at ff_hot (``im3``, CI run), set by the output sinks' headroom at the
-       troughs (resonator attempts). Listed
+       (``stability``, CI run). IM3 reads -65.3 dBc at tt, -61.6 at ss_cold, -58.4 at ss_hot
+       and -54.4 at ff_hot on the plate schematics with the trim midpoints started at their
+       DC levels (run me/im3_ic), set by the output sinks' headroom at the troughs
+       (resonator attempts). Listed
    * - 12
      - The Q trim spans 1/Q of -0.009 to +0.006, but the OTA's own damping at ss_hot needs
        -0.019, so both trims run out. Separately, the ss_hot transient stops at 108.25 us in
@@ -201,7 +200,8 @@ reader then went through the plan for the corners and model work against the bud
        inputs switch only on a resolved decision, so a pair that hangs leaves the last one held.
      - ``trim`` bench's Q-code margin at every corner, ``cmp`` deck, ``loop`` at ss_hot.
      - fixed. The ``cmp`` deck resolves 1 uV and an exact 0 within 3.0 ns at every corner,
-       and the loop runs through at every corner. The Q trim leaves 6, 7, 3 and 6 codes at
+       and the loop runs through at every corner (with trtol 1 on the plate schematics, run
+       me/loop_q). The Q trim leaves 6, 7, 3 and 6 codes at
        tt, ss_cold, ss_hot and ff_hot for both resonators (``trim``, CI run), and three or
        more at the crossings (crossed corners)
    * - 13
@@ -210,12 +210,12 @@ reader then went through the plan for the corners and model work against the bud
      - serious
      - Loop bench at most 45 CPU-minutes, CI at most 75 minutes on eight cores.
      - README records the loop profile and CI time.
-     - open in part. xtrtol takes the loop to 116 time points and 470 iterations a clock
-       with the same in-loop fit (312-clock runs with and without it at tt). The
-       loop bench still takes 72 to 82 CPU-minutes a corner with every core busy and the CI
-       run 97 minutes with the drawn resonator's configuration beside it (CI run of
-       2026-12-21). The trapezoidal rule cut the CPU by 15% but stopped the loop at tt and
-       ss_cold (design failures), listed
+     - open in part. xtrtol took the loop to 116 time points a clock with the same in-loop
+       fit, but on the plate schematics trtol 7 stopped the deck with "timestep too small"
+       after a sampling edge, so the bench keeps trtol at 1 (design failures). It takes 173
+       to 178 time points a clock and 50 to 53 CPU-minutes a corner with eight runs side by
+       side on the eight cores (run me/loop_q). The trapezoidal rule cut the CPU by 15% but
+       stopped the loop at tt and ss_cold (design failures), listed
    * - 14
      - The wake bench's bias figure reads only the mirror outputs that the IBIAS pin sets at
        once, so a slow internal bias passes.

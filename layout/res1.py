@@ -394,7 +394,7 @@ def main():
     # dummies, Cb's N trims LSB first, Cg's trims, Cg's fixed plates in both orientations.
     row = [f"XB{bit}P" for bit in reversed(range(BITS))] + ["VSS", "XCBP", "XCBN", "XCBN", "XCBP", "VSS"]
     row += [f"XB{bit}N" for bit in range(BITS)] + [f"XG{bit}" for bit in range(BITS)] + ["VSS", "XCGP", "XCGN", "XCGN", "XCGP", "VSS"]
-    switches, sides, height = {}, {}, 0.0
+    switches, sides, height = {}, [], 0.0
     for index, key in enumerate(row):
         if res1.get(key, {}).get("model") == "res1_tbit":
             side, plates = size(key, "side"), int(res1[key]["params"]["plates"])
@@ -402,9 +402,9 @@ def main():
             switches[key] = gap_switches(kit, f"res1_{key.lower()}", side, count, snap(size(key, "wsw") / count),
                                          nodes(key)[2], nodes(key)[3], snap(size(key, "wpd") / count), um(tbit["XPA"]["params"]["l"]))
         # a dummy takes the size of the fixed plate beside it
-        sides[key] = side if key in switches else size(next(other for other in (key, row[(index + 1) % len(row)], row[index - 1])
-                                                            if res1.get(other, {}).get("model") == "cap_cmim"), "w")
-        kit.get("cmim", w=DUMMY if key == "VSS" else sides[key], l=sides[key])
+        sides.append(side if key in switches else size(next(other for other in (key, row[(index + 1) % len(row)], row[index - 1])
+                                                            if res1.get(other, {}).get("model") == "cap_cmim"), "w"))
+        kit.get("cmim", w=DUMMY if key == "VSS" else sides[index], l=sides[index])
     rename = dict(zip(netlist["res1_ota"]["ports"], nodes("XOTA")))
     ota_parts = res1_ota.blocks(kit, netlist, rename)
     if args.list:
@@ -422,8 +422,8 @@ def main():
     # shield of TopMetal1 on either side, as tall as the tallest, so that every column sees the same.
     land = channel.height + 3.0 + max(-block.box()[1] for block in switches.values())
     x, plate_top, starts = 0.0, 0.0, {}
-    for key in row:
-        side, starts[key] = sides[key], x
+    for key, side in zip(row, sides):
+        starts[key] = x
         if key in switches:
             count, reach = int(res1[key]["params"]["plates"]), side / 2 + 0.6 + GAP_SW / 2
             middle = x + reach + side / 2 + 0.6

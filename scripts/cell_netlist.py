@@ -262,12 +262,39 @@ class CellNetlist:
             raise ValueError(f"no trim units found in {self.cell}")
         return found
 
-    def midpoint_conditions(self, code, vdd, prefix, bits=9):
-        """.ic lines for the trim midpoints: VSS where the unit is on, VDD where it is off."""
+    def midpoint_deck(self, vdd, bits=9):
+        """Element lines that hold a copy of every unit's own MOS at each state, and the node
+        names of its midpoints in the copy, by (midpoint, state).
+
+        At DC a midpoint sees only its switch and its two pseudo-resistors, so each copy has
+        its gates and rails tied and is solved alone."""
+        lines, names = [f"vhigh high 0 {vdd}"], {}
+        for unit in self.trim_units(bits):
+            devices = [device for device in self.devices
+                       if device.model in MOS_MODELS and {unit.a, unit.b} & set(device.nodes)]
+            if not devices:
+                raise ValueError(f"{self.cell}: trim unit {unit.instance} has no devices on its midpoints")
+            for state in (0, 1):
+                rails = {f"t{unit.bit}": "high" if state else "0", f"t{unit.bit}b": "0" if state else "high",
+                         "vss": "0", "vdd": "high"}
+                copy = {unit.a: f"{unit.a}_{state}", unit.b: f"{unit.b}_{state}"}
+                for node in (unit.a, unit.b):
+                    names[(node, state)] = copy[node]
+                for device in devices:
+                    unknown = set(device.nodes) - set(rails) - set(copy)
+                    if unknown:
+                        raise ValueError(f"{self.cell}: {device.name} joins a trim midpoint to {sorted(unknown)}")
+                    nodes = " ".join(copy.get(node) or rails[node] for node in device.nodes)
+                    params = " ".join(f"{key}={value:.6g}" for key, value in device.params.items())
+                    lines.append(f"x{device.name}_{state} {nodes} {device.model} {params}")
+        return lines, names
+
+    def midpoint_conditions(self, code, levels, prefix, bits=9):
+        """.ic lines for the trim midpoints at their DC levels, by (midpoint, state)."""
         lines = []
         for unit in self.trim_units(bits):
-            level = 0 if (code >> unit.bit) & 1 else vdd
-            lines += [f".ic v({self.node(node, prefix)})={level}" for node in (unit.a, unit.b)]
+            state = (code >> unit.bit) & 1
+            lines += [f".ic v({self.node(node, prefix)})={levels[(node, state)]:.4f}" for node in (unit.a, unit.b)]
         return lines
 
 

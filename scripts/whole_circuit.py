@@ -1,10 +1,12 @@
 """Decks of the whole GLOBAND circuit for the loop, wake and pdown benches."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+import ngspice_run
 from cell_netlist import CellNetlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,21 +59,38 @@ def code_sources(codes, vdd):
     return lines
 
 
-def midpoint_conditions(cells, block, code, vdd, path):
-    """.ic lines that start a resonator's trim midpoints where months of power-up have left them.
+def midpoint_levels(header, cells, block, vdd, folder):
+    """DC level of every trim midpoint of a resonator, on and off, at the corner and supply.
 
-    An off unit's midpoints sit near VDD, held there by subthreshold NMOS of about a
-    gigaohm, so from any other start they crawl for milliseconds and drag the switch junction
-    capacitance, hence the centre frequency, through the whole record. On units sit at VSS.
+    An off unit's midpoints are held by subthreshold PMOS of gigaohms against their switch's
+    junction, so from any other start they crawl for milliseconds and drag the switch junction
+    capacitance, hence the centre frequency, through the whole record. Started at VDD they also
+    forward-bias the PMOS source junctions at the signal's peaks.
     """
-    return CellNetlist(cells, block).midpoint_conditions(code, vdd, path)
+    netlist = CellNetlist(cells, block)
+    lines, names = netlist.midpoint_deck(vdd)
+    deck = [f"* {block} trim midpoints at DC", header, *lines,
+            ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
+    run = ngspice_run.run("\n".join(deck), folder, f"{block}_midpoints")
+    values = dict(re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", run.log, re.M))
+    missing = [name for name in names.values() if name not in values]
+    if missing:
+        raise ngspice_run.SimulationError(f"{block}: no DC level for {missing[0]} and {len(missing) - 1} more")
+    return {key: float(values[name]) for key, name in names.items()}
 
 
-def trim_initial_conditions(cells, codes, vdd, prefix):
+def midpoint_conditions(cells, block, code, levels, path):
+    """.ic lines that start a resonator's trim midpoints at their DC levels."""
+    return CellNetlist(cells, block).midpoint_conditions(code, levels, path)
+
+
+def trim_initial_conditions(header, cells, codes, vdd, prefix, folder):
     """Settled trim midpoints of both resonators in the whole circuit."""
-    return (["* trim unit midpoints, settled"]
-            + midpoint_conditions(cells, "res1", codes.trim1, vdd, f"{prefix}xres1.")
-            + midpoint_conditions(cells, "res2", codes.trim2, vdd, f"{prefix}xres2."))
+    lines = ["* trim unit midpoints, settled"]
+    for block, code in (("res1", codes.trim1), ("res2", codes.trim2)):
+        levels = midpoint_levels(header, cells, block, vdd, folder)
+        lines += midpoint_conditions(cells, block, code, levels, f"{prefix}x{block}.")
+    return lines
 
 
 def stimulus(vdd, tone_hz, dbfs, ibias_on=True, en=True):

@@ -27,30 +27,29 @@ push-pull NMOS sinks, with a 9-bit centre trim built from cmim plates and unit c
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-21 (commit a81510d),
-at the corner named: `signoff run signoff/globand.toml` on the schematics with the estimated
-wire loads of the drawn floor plan, and `signoff run signoff/res1.toml` on the drawn first
-resonator. That run failed on two benches. The start-up bench now runs at the damped end of
-the Q trim, and its row comes from that bench run again at every corner (runs
-me/startup_q15 and me/startup_q15_hot). The loop deck stopped with "timestep too small" at
-tt, ss_cold and ss_hot (2), so its rows have a figure at ff_hot alone. tt is 1.2 V and 27 C, ss_cold 1.08 V and
--40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number model does not exist
-yet, so no model figure is given. Every open item, with its reason, is in `signoff/pending`.
+Every figure below comes from one `.ci/run` on a fresh clone (CI_RUN_LINE), at the corner
+named: `signoff run signoff/globand.toml` on the schematics with the estimated wire loads of
+the drawn floor plan, and `signoff run signoff/res1.toml` on the drawn first resonator. The
+loop and IM3 rows were also run by themselves before it, with the same figures (runs
+me/loop_q and me/im3_ic, `signoff sim` at the four corners). tt is 1.2 V and 27 C, ss_cold
+1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number model does
+not exist yet, so no model figure is given. Every open item, with its reason, is in
+`signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | stopped (2) | stopped (2) | stopped (2) | 62.3 | schematic, `loop` |
-| Tone gain over 128 clocks (not yet compared with the model) | | | | | 0.25 dB | schematic, `loop` |
-| Closest approach of a resonator output to a rail | at least 0.15 V | | | | 0.23 | schematic, `loop` |
-| Power while converting | at most 7 mW | stopped (2) | | | 4.79 | schematic, `loop` |
-| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | | | | +0.054 | schematic, `loop` |
-| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | | | | +0.002 | schematic, `loop` |
-| Q inside the loop, first and second resonator (fitted) | abs at least 200 | | | | -607, -337 | schematic, `loop` |
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 65.1 | 67.3 | 62.1 | 64.2 | schematic, `loop` (2) |
+| Tone gain over 128 clocks (not yet compared with the model) | | -0.06 | -0.12 | -0.13 | 0.17 | schematic, `loop` (dB) |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.26 | 0.23 | 0.27 | 0.24 | schematic, `loop` |
+| Power while converting | at most 7 mW | 4.01 | 3.22 | 3.44 | 4.79 | schematic, `loop` |
+| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.132 | -0.338 | -0.274 | +0.060 | schematic, `loop` (3) |
+| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.223 | -0.371 | -0.303 | +0.004 | schematic, `loop` (3) |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | 391, 1215 | 671, 185 | 271, 210 | -563, -334 | schematic, `loop` |
 | First resonator centre after trim, in the fixture | within 0.3% | 0.023 | 0.112 | 0.049 | 0.122 | schematic, `trim` (1) |
 | Second resonator centre after trim, in the fixture | within 0.3% | 0.030 | 0.131 | 0.048 | 0.097 | schematic, `trim` |
 | Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.093, -0.083 | -0.083, -0.072 | +0.100, +0.105 | schematic, `trim` (%) |
 | Q codes left at the nearer end (first, second) | at least 2 | 6, 6 | 5, 4 | 5, 5 | 7, 7 | schematic, `trim` |
-| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -62.3 | -61.5 | -58.4 | -54.0 | schematic, `im3` (1) |
+| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -65.3 | -61.6 | -58.4 | -54.4 | schematic, `im3` (1) |
 | Phase margin, differential loops (first, second) | at least 45 deg | 63.9, 57.5 | 63.0, 57.0 | 69.5, 64.0 | 63.4, 56.9 | schematic, `stability` |
 | Phase margin, common-mode loops (first, second) | at least 45 deg | 58.8, 54.8 | 61.4, 58.1 | 58.6, 54.9 | 54.3, 49.6 | schematic, `stability` |
 | Phase margin of the VCM buffer, 0 to 20 pF | at least 45 deg | 81.7 | 78.3 | 80.4 | 81.9 | schematic, `stability` |
@@ -75,28 +74,34 @@ drawn on cmim plates and its centre is met on its extraction at every corner in
 schematic with the estimated wire loads of the drawn floor plan. IM3 on the extraction is
 run by `make im3-extracted` and is recorded in doc/resonator_attempts.rst, not in CI.
 
-(2) The loop deck stopped with "timestep too small" at a sampling edge of the clock: at
-113.000 us at tt, 105.751 us at ss_cold and 28.002 us at ss_hot, where a resistor of the
-second resonator's Q trim (bit 1, N side) reported a voltage beyond its model's range just
-before. Run again with rshunt of 1 TOhm on every node, the deck stopped at ss_cold at 13.6 us,
-and with itl4 of 100 it stopped at ss_hot at the same 28.002 us (runs me/loop_rshunt and
-me/loop_itl4), so neither option went into the bench. The cause is not found
-(doc/design_failures.rst). The previous schematics converted at every corner.
+(2) On the plate schematics the loop deck stopped now and then with "timestep too small" a
+nanosecond or two after a rising clock edge, while the comparator regenerates, when ngspice's
+trtol was put back to 7 for the co-simulated deck. The bench keeps trtol at 1, which takes
+173 to 178 time points a clock against 116 to 118, and runs through at every corner
+(doc/design_failures.rst).
+
+(3) Both resonators read 0.06 to 0.26% lower inside the loop than the fixture at the same
+codes and supply, most where the codes and the supply are low, and the in-loop centre rows
+are missed. The trim midpoints' start and the time-step control do not move the offset, and
+its cause is not found (doc/design_failures.rst).
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
 quads with their switches held in one state, the wire loads of the core, the direct path's
 summing resistors and the next resonator's input resistor, all read from the design
 netlists. Each loop run then fits both resonators' centre and Q from its own record (the
 outputs sampled at the clock edges against the decisions and the tone, `scripts/inloop_fit.py`).
-Inside the loop both resonators sit 0.03 to 0.10% below what the fixture reads at the same
-codes and supply. Most of that is the loop deck's own integration: Gear's second order
-lowers a resonance by (w h)^2 / 3, 0.19% at the 2 ns steps that cover most of each clock,
-and over 312 clocks at ss_cold the trapezoidal rule read both resonators 0.12 to 0.14%
-higher. The trapezoidal rule rings on the stiff gate nodes of the DAC's clock logic and
-stopped the whole loop at tt and ss_cold, so the deck stays on Gear (doc/design_failures.rst).
-The fixture's own operating point also leaves the trim units' midpoints short of DC, which
-reads the first resonator about 0.09% low at tt. At ss_cold the first resonator adds the
-integration's share to a search residual and a supply shift of -0.083%, and misses 0.15%.
+Before the redraw both resonators sat 0.03 to 0.10% below what the fixture reads at the same
+codes and supply, and most of that was the loop deck's own integration: Gear's second order
+lowers a resonance by (w h)^2 / 3 at the 2 ns steps that cover most of each clock, and over
+312 clocks at ss_cold the trapezoidal rule read both resonators 0.12 to 0.14% higher. The
+trapezoidal rule rings on the stiff gate nodes of the DAC's clock logic and stopped the whole
+loop at tt and ss_cold, so the deck stays on Gear. On the plate schematics the offset is 0.06
+to 0.26% (3).
+
+Every deck that starts the circuit without a DC operating point (loop, wake, pdown, im3)
+starts each trim midpoint at its own DC level, solved once a corner from a deck of every
+unit's switch and pseudo-resistors at each state. An off unit's midpoints sit at 0.44 to
+0.72 V at tt and at 0.82 to 1.30 V at ff_hot, and an on unit's near VSS.
 
 The pdown figure at ff_hot splits into 0.72 uA of logic and 1.49 uA of analog current. Before the
 trim units' NMOS pseudo-resistors were replaced by PMOS ones, the analog part read 3.29 uA. The
@@ -106,13 +111,6 @@ levels well before the retiming edge. The DAC, direct-path and bias decks (`rfda
 `eldac`, `bias`) have no row, so CI does not run them. Every resonator, comparator, DAC,
 bias and power-down bench was also run once at eight crossings of supply, temperature and
 passive corner (doc/crossed_corners.rst).
-
-The loop deck runs with `set xtrtol=7`, because the co-simulated sequencer makes ngspice
-force trtol to 1. Over 312 clocks at tt it took 119 time points and 478 Newton iterations a
-clock with it, against 175 and 748 without, and the fitted centres and Q agreed with the run
-without it to 0.004% and 3% (1326 against 1848 CPU-seconds on a loaded machine, runs
-`loop_tt_short_xtrtol` and `loop_tt_short` of `bench/loop.py --clocks 312`). The decisions
-part after about a hundred clocks, as two runs of a 1-bit loop do.
 
 Wall time of each bench in that `.ci/run` (commit a81510d, 90.7 minutes in all on eight
 cores), one ngspice thread a run. Beside it ran, at the lowest priority, four IM3 runs on the
