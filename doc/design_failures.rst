@@ -496,7 +496,24 @@ ff_hot       +0.060 / +0.122 %               +0.004 / +0.097 %
 most trim units off) and the supply is low, and smallest at ff_hot (codes 443 and 460). It
 does not depend on the trim midpoints' start (previous section), nor on trtol or cshunt
 (within 0.008% between runs me/loop_cshunt and me/loop_q), so it is neither the start nor the
-time-step control around the edges. The rows inloop_centre_res1_tt, inloop_centre_res2_tt,
-inloop_centre_res1 and inloop_centre_res2 are missed, and stand in signoff/pending with these
-figures. Short runs at ss_hot to 26 us with a four times shorter maximum step and with the
-trapezoidal rule (diagnostic copies ss_hot_p_* under build/diag) are the next measurement.
+time-step control around the edges.
+
+Short runs of the bench's ss_hot deck to 26 us, fitted over clocks 57 to 196 (diagnostic
+copies ss_hot_p_* under build/diag), show that most of it is the deck's integration:
+
+=====================================  ==================  ==================  ========
+Deck                                   First resonator     Second resonator    CPU s
+=====================================  ==================  ==================  ========
+as the bench writes it (Gear, 2 ns)    -0.274 %            -0.299 %            584
+maximum step 0.5 ns                    -0.112 %            -0.142 %            966
+trapezoidal rule, 2 ns                 -0.145 %            -0.174 %            420
+=====================================  ==================  ==================  ========
+
+Gear's second order at the 2 ns steps that cover most of each clock takes 0.16% off both
+centres here, against 0.12 to 0.14% before the redraw. With the shorter step the first
+resonator reads 0.06% and the second 0.09% below the fixture, as before the redraw. A 1 ns
+step would cut Gear's share to a quarter at about 1.3 times the CPU, which the loop bench's
+budget does not hold yet, so the bench is unchanged and the rows inloop_centre_res1_tt,
+inloop_centre_res2_tt, inloop_centre_res1 and inloop_centre_res2 stand in signoff/pending
+with the figures of the table above. The next step is the full bench at the four corners
+with a 1 ns step and its CPU time.

@@ -175,9 +175,10 @@ reader then went through the plan for the corners and model work against the bud
        plate schematics both resonators read 0.06 to 0.26% lower inside the loop than in
        the fixture, most where the codes and the supply are low: -0.132 and -0.223% at tt,
        -0.338 and -0.371% at ss_cold, -0.274 and -0.303% at ss_hot, +0.060 and +0.004% at
-       ff_hot (run me/loop_q). The trim midpoints' start, trtol and cshunt do not move it,
-       and the cause is not found (design failures). Before the redraw the offset was 0.03
-       to 0.10%, most of it Gear's second order at 2 ns steps (runs numint). Listed
+       ff_hot (run me/loop_q). The trim midpoints' start, trtol and cshunt do not move it.
+       Gear's second order at the deck's 2 ns steps takes 0.16% of it at ss_hot, where a
+       0.5 ns step leaves 0.06 and 0.09% against the fixture, as before the redraw (design
+       failures). A shorter step does not fit the loop bench's CPU budget yet. Listed
    * - 11
      - IM3 of res1 is -51.5 dBc at tt and -44.8 at ff_hot, set by the NMOS devices' headroom
        under a 0.3 V common mode. The first stage's load cascode is 93 mV in triode at ff_hot.
@@ -402,7 +403,7 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
      - serious
      - Loop corners first and clear of the rest.
      - README's CPU and wall table from the final CI
-     - open, belongs to the work that puts the extraction into every bench. The whole CI of commit a81510d took 90.7 minutes on eight cores (README)
+     - open, belongs to the work that puts the extraction into every bench. The whole CI of commit 5eb6958 took 63.3 minutes on eight cores, 56 of them the loop corners (README)
    * - 33
      - The drawing script was 1,122 lines, most of them wiring 9,000 units, and it generated
        the kit's PCells eight at a time.
@@ -412,8 +413,9 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
      - open in part. ``layout/res1.py`` and ``layout/res1_ota.py`` are 551 lines together
        against 1,122, under half but not well under it. A second pass merged the repeated
        wiring and drew the same GDS (XOR of the flattened cell empty on all 31 layers, texts
-       identical); the rest is working code. ``layout/Makefile`` generates the PCells one at
-       a time. DRC 0 and LVS matched, the planted fault caught (run me/res1_run)
+       identical); the rest is working code. A third pass that kept every line under 100
+       characters came out at 656 lines with the helpers, for the same GDS, and was not kept.
+       ``layout/Makefile`` generates the PCells one at a time. DRC 0 and LVS matched, the planted fault caught (run me/res1_run)
    * - 34
      - The redraw, the extraction in every bench and a 100-minute CI do not fit one session
        in series.

@@ -398,3 +398,31 @@ Q step 1.6 times larger                Q trim ran out at ff, -40 C and at ss, -4
 
 IM3 was not run on these netlists before the whole run that the README reports.
 
+
+IM3 with the midpoints at their DC levels
+-----------------------------------------
+
+The IM3 bench started the trim midpoints at VDD (off) and VSS (on), the levels of the NMOS
+pseudo-resistors, after the PMOS ones had replaced them (design failures). Started at their
+DC levels, the first resonator reads as below: on the plate schematic with the estimated
+wire loads (``signoff sim signoff/globand.toml im3`` at the four corners, run me/im3_ic), and
+on the extraction of the drawn first resonator (``make im3-extracted``, run
+build/im3_extracted, 36 to 40 CPU-minutes a corner at the lowest priority beside other runs).
+
+=======  ===================  ===================  ===================
+Corner   Schematic, before    Schematic            Extraction
+         (CI run of
+         2026-12-21)
+=======  ===================  ===================  ===================
+tt       -62.3                -65.3                -62.3
+ss_cold  -61.5                -61.6                -60.4
+ss_hot   -58.4                -58.4                -57.7
+ff_hot   -54.0                -54.4                -58.4
+=======  ===================  ===================  ===================
+
+All figures in dBc for two 200 mVpp tones. On the extraction the row misses -60 dBc at ss_hot
+and ff_hot. The extraction reads 3 dB worse than the schematic at tt and 4 dB better at
+ff_hot, so the estimated wire loads do not stand in for the drawn wiring here. Which of the
+drawn nets moves IM3 has not been taken apart. The output sinks' headroom at the troughs
+still sets the schematic's ss_hot and ff_hot figures. The earlier extracted runs, started
+from the old levels, were stopped unfinished.

@@ -27,7 +27,7 @@ push-pull NMOS sinks, with a 9-bit centre trim built from cmim plates and unit c
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone (CI_RUN_LINE), at the corner
+Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-22 (commit 5eb6958), at the corner
 named: `signoff run signoff/globand.toml` on the schematics with the estimated wire loads of
 the drawn floor plan, and `signoff run signoff/res1.toml` on the drawn first resonator. The
 loop and IM3 rows were also run by themselves before it, with the same figures (runs
@@ -71,8 +71,9 @@ not exist yet, so no model figure is given. Every open item, with its reason, is
 drawn on cmim plates and its centre is met on its extraction at every corner in
 `signoff/res1.toml` (doc/res1_layout.rst), but its layout key is not in
 `signoff/globand.toml` yet, so the whole-circuit benches and these rows still use the
-schematic with the estimated wire loads of the drawn floor plan. IM3 on the extraction is
-run by `make im3-extracted` and is recorded in doc/resonator_attempts.rst, not in CI.
+schematic with the estimated wire loads of the drawn floor plan. IM3 on the extraction, run
+once by `make im3-extracted` and not in CI, reads -62.3, -60.4, -57.7 and -58.4 dBc at tt,
+ss_cold, ss_hot and ff_hot (doc/resonator_attempts.rst).
 
 (2) On the plate schematics the loop deck stopped now and then with "timestep too small" a
 nanosecond or two after a rising clock edge, while the comparator regenerates, when ngspice's
@@ -82,8 +83,10 @@ trtol was put back to 7 for the co-simulated deck. The bench keeps trtol at 1, w
 
 (3) Both resonators read 0.06 to 0.26% lower inside the loop than the fixture at the same
 codes and supply, most where the codes and the supply are low, and the in-loop centre rows
-are missed. The trim midpoints' start and the time-step control do not move the offset, and
-its cause is not found (doc/design_failures.rst).
+are missed. Most of it is the deck's integration: at ss_hot a 0.5 ns step instead of 2 ns
+reads both centres 0.16% higher (-0.112 and -0.142% over 140 clocks), which leaves 0.06 and
+0.09% against the fixture, as before the redraw. A shorter step does not fit the loop
+bench's CPU budget yet (doc/design_failures.rst).
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
 quads with their switches held in one state, the wire loads of the core, the direct path's
@@ -112,26 +115,26 @@ levels well before the retiming edge. The DAC, direct-path and bias decks (`rfda
 bias and power-down bench was also run once at eight crossings of supply, temperature and
 passive corner (doc/crossed_corners.rst).
 
-Wall time of each bench in that `.ci/run` (commit a81510d, 90.7 minutes in all on eight
-cores), one ngspice thread a run. Beside it ran, at the lowest priority, four IM3 runs on the
-first resonator's extraction and two crossed-corner trim runs, which took the cores that the
-sign-off left idle.
+Wall time of each bench in that `.ci/run` (commit 5eb6958, 63.3 minutes and 314 CPU-minutes
+in all on eight cores), one ngspice thread a run. Beside it ran, at the lowest priority, the
+four IM3 runs on the first resonator's extraction for its first 50 minutes, and at normal
+priority one diagnostic loop run for its first 20 minutes.
 
 | Bench | Time a corner |
 |---|---|
-| `loop`, 1080 clocks with the in-place trim search | 67 to 75 min (ss_hot stopped after 21 min) |
-| `im3` with its trim search | 19 to 20 min |
-| `wake` (trim search, settled run and wake-up run) | 15 to 17 min |
-| `pdown` (ff_hot) | 4 min |
-| `trim` | 7 to 10 min |
-| `stability` with its trim search and the VCM buffer | 2 to 4 min |
-| `startup` | about 1 min |
-| `trim` on res1's extraction (`signoff/res1.toml`) | 4 to 5 min |
+| `loop`, 1080 clocks with the in-place trim search | 52 to 56 min (49 to 52 CPU-minutes) |
+| `im3` with its trim search | 8 to 9 min |
+| `wake` (trim search, settled run and wake-up run) | 7 to 8 min |
+| `pdown` (ff_hot) | 2 min |
+| `trim` | 4 to 5 min |
+| `stability` with its trim search and the VCM buffer | 1 to 2 min |
+| `startup` | under 1 min |
+| `trim` on res1's extraction (`signoff/res1.toml`) | about 2 min |
 
-The trim search on the extraction now takes 39 to 66 CPU-seconds a corner, against 6 to 15
-minutes on the unit-cell drawing, because it starts from a DC operating point and folds the
-extraction's parallel plates and devices. The loop bench still misses its budget of 45
-CPU-minutes a corner (70 CPU-minutes at ff_hot), and the whole run its 75 minutes.
+The loop corners are the critical path: set-up, build and tests take the first 4 minutes, the
+four loop runs the next 56, and the planted faults' reruns the last 4. The loop bench keeps
+trtol at 1 (2) and misses its budget of 45 CPU-minutes a corner. The whole run meets 75
+minutes.
 
 ## Use
 
