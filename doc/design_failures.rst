@@ -387,7 +387,7 @@ OTA's operating point and not the resonance. At ss_cold both OTAs then recover i
 0.64 us, and at tt in 0.60 and 0.44 us as before (run me/startup_q15).
 
 Whole-circuit deck stops at a sampling edge on the plate schematics
-------------------------------------------------------------------
+-------------------------------------------------------------------
 
 On the schematics of the redraw (plates, PMOS midpoint pseudo-resistors, longer Rx, the drawn
 floor plan's wire loads) the loop deck stopped with "timestep too small" at a rising clock
