@@ -515,5 +515,14 @@ resonator reads 0.06% and the second 0.09% below the fixture, as before the redr
 step would cut Gear's share to a quarter at about 1.3 times the CPU, which the loop bench's
 budget does not hold yet, so the bench is unchanged and the rows inloop_centre_res1_tt,
 inloop_centre_res2_tt, inloop_centre_res1 and inloop_centre_res2 stand in signoff/pending
-with the figures of the table above. The next step is the full bench at the four corners
-with a 1 ns step and its CPU time.
+with the figures of the table above.
+
+The full bench with a 1 ns step (a copy of the bench, ``signoff sim`` at the four corners,
+four runs side by side on an otherwise idle machine, run build/loop_1ns of the copy) took 61
+to 64 CPU-minutes a corner at 231 time points a clock, and ss_cold had not finished after 66.
+It read the first and second resonator at -0.007 and -0.099% at tt, -0.148 and -0.177% at
+ss_hot and +0.184 and +0.131% at ff_hot, with 63.0, 72.9 and 61.6 dB. Both centres move up by
+0.12 to 0.14%, so tt comes inside 0.1%, ss_hot stays at the limit, and ff_hot, where the
+search at 1.2 V already leaves +0.12% at the corner's supply, goes beyond +0.15%. A shorter
+step alone does not meet the rows and costs a third more CPU, so the next step is the
+centre's supply shift between the search at 1.2 V and the corner's supply.
