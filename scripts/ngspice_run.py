@@ -54,6 +54,16 @@ def run(deck_text, folder, name, timeout_s=None):
     return Run(text, child_cpu_s() - before)
 
 
+def node_voltages(output):
+    """Every node voltage that 'print all' lists after an op, by the simulator's name."""
+    values = {}
+    for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", output, re.M):
+        values[name] = float(value)
+    if not values:
+        raise SimulationError("no node voltages in the operating point")
+    return values
+
+
 def header_and_cells():
     """The corner's model header and the cells' netlist that the sign-off command provides."""
     try:

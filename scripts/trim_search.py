@@ -72,16 +72,6 @@ def direct_operating_point(log, deck):
         raise rb.SimulationError(f"{deck}: no DC operating point (Newton, gmin and source stepping failed)")
 
 
-def node_voltages(output):
-    """Every node voltage that 'print all' lists after an op, by the simulator's name."""
-    values = {}
-    for name, value in re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", output, re.M):
-        values[name] = float(value)
-    if not values:
-        raise rb.SimulationError("no node voltages in the operating point")
-    return values
-
-
 def zero_crossing(voltage, current):
     """The one voltage where a swept current changes sign, and the slope there."""
     signs = np.sign(current)
@@ -148,7 +138,7 @@ class SettledStart:
         dc = ngspice_run.run(dc_deck(header, self.dc_netlist, cell, 0, 8, supply, self.cells), self.folder, "dc")
         direct_operating_point(dc.log, self.folder / "dc.sp")
         self.cpu += dc.cpu_s
-        self.core = {name: value for name, value in node_voltages(dc.log).items()
+        self.core = {name: value for name, value in ngspice_run.node_voltages(dc.log).items()
                      if "#" not in name and not name.startswith(("n.", "v(", "i("))}
 
         self.levels, self.slopes = self.balance(header)

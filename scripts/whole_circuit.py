@@ -1,6 +1,5 @@
 """Decks of the whole GLOBAND circuit for the loop, wake and pdown benches."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -72,11 +71,11 @@ def midpoint_levels(header, cells, block, vdd, folder):
     deck = [f"* {block} trim midpoints at DC", header, *lines,
             ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
     run = ngspice_run.run("\n".join(deck), folder, f"{block}_midpoints")
-    values = dict(re.findall(r"^([a-z0-9_.]+) = ([-+0-9.eE]+)$", run.log, re.M))
+    values = ngspice_run.node_voltages(run.log)
     missing = [name for name in names.values() if name not in values]
     if missing:
         raise ngspice_run.SimulationError(f"{block}: no DC level for {missing[0]} and {len(missing) - 1} more")
-    return {key: float(values[name]) for key, name in names.items()}
+    return {key: values[name] for key, name in names.items()}
 
 
 def midpoint_conditions(cells, block, code, levels, path):
