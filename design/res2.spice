@@ -156,16 +156,16 @@ XRZP ZP XP VSS res2_r4 w=8e-6 l=2.6e-6                   ; Rz
 XRZN ZN XN VSS res2_r4 w=8e-6 l=2.6e-6
 
 * cross-coupled Rx, tapped near X for the Q trim
-XRXAP OUTN TP VSS res2_r4 w=1e-6 l=37.00e-6   ; Rx 9.79 kOhm with the tap, Q trim centred on the estimated wiring (1% is 1.5 Q codes)
+XRXAP OUTN TP VSS res2_r4 w=1e-6 l=37.41e-6   ; Rx 9.90 kOhm with the tap, Q trim centred between ff_hot with wcs passives and ff at -40 C (1% is 1.7 to 2.1 Q codes)
 XRXBP TP XP VSS res2_r4 w=16e-6 l=4.2e-6                 ; 85 Ohm, 1/128 of Rx
-XRXAN OUTP TN VSS res2_r4 w=1e-6 l=37.00e-6
+XRXAN OUTP TN VSS res2_r4 w=1e-6 l=37.41e-6
 XRXBN TN XN VSS res2_r4 w=16e-6 l=4.2e-6
 
 * Q trim, binary, differential between the taps
-* The tap sits 1/128 of Rx from X, so a 47 kOhm LSB branch moves 1/Q by about 0.0064. The
-* step covers the OTA's spread from ss_hot to ff at -40 C with bcs passives within codes 2
-* to 13. A tap further from X needs longer branches whose body capacitance upsets the
-* binary steps.
+* The tap sits 1/128 of Rx from X, so a 47 kOhm LSB branch moves 1/Q by 0.0052 at -40 C to
+* 0.0064 at 85 C. The step covers the OTA's spread from ff_hot with wcs passives to ff at
+* -40 C with bcs passives within codes 2 to 13. A tap further from X needs longer branches
+* whose body capacitance upsets the binary steps.
 XQ0 TP TN Q0 VSS res2_qbit l=90.8e-6 wsw=2.08e-6
 XQ1 TP TN Q1 VSS res2_qbit l=45.1e-6 wsw=4.16e-6
 XQ2 TP TN Q2 VSS res2_qbit l=22.2e-6 wsw=8.32e-6

@@ -548,16 +548,43 @@ codes found are 33 to 66. With bcs passives it lies 1.8 to 4.6% over the bottom 
 and the codes found are 443 to 485, so the second resonator at ff_cold and ss_cold_bcs keeps
 16 codes.
 
-The Q trim does not hold at the two cold crossings with bcs passives. The drawn floor plan's
-wire loads (360 to 400 fF on OUT and M, 110 to 180 fF on X and Z) raise the Q code found by
-about four codes against the first plate schematic, and the 1.5% longer Rx takes about 2.3
-codes back. At the sign-off corners the Q codes found are now 5 to 11, and at six crossings 5
-to 12. At ff_cold the first resonator's search ends at code 15, and at ss_cold_bcs both end
-at 14 and 15, so ``qtrim_margin_res1`` and ``qtrim_margin_res2`` miss there. The codes
-found run from 5 at ss_hot to 15 at ff_cold, a wider spread than codes 2 to 13, which leave
-two free at each end. This is listed in ``signoff/pending`` as
-``crossed_qtrim_cold_bcs``. A wider Q trim or a smaller temperature coefficient of the input
-pair's gm is the fix, and neither is built yet.
+On that schematic the Q trim did not hold at the two cold crossings with bcs passives. The
+drawn floor plan's wire loads had raised the Q code found by about four codes, and the first
+1.5% longer Rx took about 2.3 codes back, so the first resonator's search ended at code 15 at
+ff_cold and both searches at 14 and 15 at ss_cold_bcs. With the whole circuit at ff_cold this
+left the second resonator undamped inside the loop (design failures, "Loop ran away at ff with
+bcs passives at -40 C"). Rx is now a further 0.8% longer in the first resonator and 1.1% in
+the second, which centres the spread of the zero-damping code in the trim. The ``trim`` bench
+on those schematics (private configuration ``build/diag19/crossed.toml``, runs
+``build/diag19/crossed_trim2``, 2026-12-23) finds these codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Codes, first resonator
+     - Codes, second resonator
+     - Q at the crossing's supply (first, second)
+   * - ff_cold
+     - 476, Q code 13
+     - 495, Q code 13
+     - -409, -334
+   * - ss_cold_bcs
+     - 476, Q code 13
+     - 494, Q code 13
+     - 217, 201
+   * - tt_bcs
+     - 464, Q code 10
+     - 484, Q code 10
+     - 529, 376
+   * - ff_hot_wcs
+     - 38, Q code 4
+     - 54, Q code 3
+     - 527, -994
+
+Every one keeps two codes or more at each end. Of the other crossings, tt_wcs and ss_hot_bcs
+fall between these in the survey of zero-damping codes in the fixture (design failures), and
+ff_hot_lowv and ss_cold_highv were not run on these schematics.
 
 Earlier runs of that day show the same. On the schematic of 12:43 with NMOS diodes on the
 midpoints and the first Rx (``build/crossed/trim_*``), the search at ff_cold and tt_bcs

@@ -526,3 +526,88 @@ ss_hot and +0.184 and +0.131% at ff_hot, with 63.0, 72.9 and 61.6 dB. Both centr
 search at 1.2 V already leaves +0.12% at the corner's supply, goes beyond +0.15%. A shorter
 step alone does not meet the rows and costs a third more CPU, so the next step is the
 centre's supply shift between the search at 1.2 V and the corner's supply.
+
+
+Loop ran away at ff with bcs passives at -40 C
+----------------------------------------------
+
+A whole-circuit run at ff with bcs passives, -40 C and 1.2 V, with the codes TRIM1 478,
+QTRIM1 6, TRIM2 478 and QTRIM2 5, grew into an oscillation at 6 MHz within 2 us of the reset
+release. The second resonator's differential output reached 0.68 V peak by clock 34, both
+resonators then clipped, and the outputs came to 2 mV from VSS (the ``loop`` deck with those
+codes for 120 clocks, diagnostic copy ``build/diag19/issue_codes_1v2``). The trim fixture reads
+those codes at -0.58% with a Q of -24 in the first resonator and -0.17% with a Q of -27.5 in
+the second. A ring test of each resonator in the same fixture, kicked by a 2 uA pulse from its
+operating point, grows until it clips at 0.72 V.
+
+The project's own search picks other codes there: 470 and Q code 15 for the first resonator,
+485 and Q code 12 for the second. With them the whole loop converted at 58.5 dB at 1.2 V and
+58.8 dB at 1.32 V with 0.21 V of rail margin, but the second resonator ran at a Q of -71 and
+-61 inside the loop (``signoff sim`` of the ``loop`` bench at ff_hot with temp -40 and each
+supply, runs ``build/diag19/loop_1.2`` and ``loop_1.32``, on commit bf2fe73). Two faults lie
+behind both results.
+
+- The Q trim did not reach. We took the Q code of zero damping from 1/Q at Q codes 6, 10 and
+  14 at the centred code in the fixture at 1.2 V (``build/diag19/zero_code.py``, table below).
+  It ran from 4.4 at ff_hot with wcs passives to 14.6 and 15.6 at ff with bcs passives at
+  -40 C, and 15.0 and 15.7 there at 1.32 V, beyond the top code. Temperature gives about six
+  codes of the spread (tt from 12.7 at -40 C to 6.5 at 85 C), the passive corner four (tt from
+  7.2 with wcs to 11.5 with bcs) and the MOS corner under half a code. The step is also
+  smaller in the cold, 0.0052 in 1/Q at -40 C against 0.0064 at 85 C.
+- The search was led by a clipped operating point. The schematic fixture takes its operating
+  point from ngspice's transient fallback. At Q code 4 the second resonator (Q near -16)
+  oscillated during that transient and clipped, outputs at 0.70 and 0.005 V, so the AC run
+  gave a flat response with a fitted Q of 1.5 at 7.27 MHz. The search's first guess, from Q
+  codes 4 and 12, then stopped at code 12.
+
+We measured one cure at the cause before settling on the trim. With the fixture's bench
+current scaled to 0.83 at -40 C and 1.14 at 85 C, which is what a Widlar mirror in strong
+inversion gives, the zero-damping code at tt moved from 12.7 to 11.2 at -40 C and from 6.5 to
+7.5 at 85 C. A Widlar's current also follows 1/R of its rppd resistor, and 11% more current at
+tt with bcs passives moved that corner from 11.5 to 12.4, so over the whole range the spread
+would shrink by about a code. It was not built.
+
+The fix centres the spread in the trim. Rx is 0.8% longer in the first resonator (40.24 um)
+and 1.1% in the second (37.41 um). 1% of Rx moves 1/Q by 0.0108, which is 2.1 Q codes at
+-40 C and 1.7 at 85 C, so the cold end moves further than the hot end. The second resonator
+takes more because its spread is a code wider. Inside that window each share was set so that
+the searched code at ss_hot, found at 1.2 V and used at 1.08 V, still damps the resonator by
+less than the in-loop Q rows allow. With 1.0% the first resonator took Q code 4 at a Q of 192
+at 1.08 V (run ``build/diag19/trim4``), and with 1.4% the second ran at a Q of 193 inside the
+loop there (run ``build/diag19/loop4``). The Q search now starts from Q codes 11 and 15 at the
+damped end, and stops with an error if 1/Q does not rise between them.
+
+=====================  ==================  ==================
+Corner (1.2 V)         Before, res1/res2   After, res1/res2
+=====================  ==================  ==================
+ff_hot with wcs        4.5 / 4.4           3.4 / 2.8
+ss_hot                 4.8 / 4.8           3.7 / 3.0
+tt at 85 C             6.3 / 6.5           5.2 / 4.7
+tt with wcs            7.0 / 7.2           5.7 / 5.2
+ff_hot                 7.9 / 7.8           7.0 / 6.4
+ss at 85 C with bcs    8.2 / 8.5           7.1 / 6.7
+tt                     8.9 / 9.2           7.6 / 7.2
+ss_cold                10.3 / 10.6         8.8 / 8.4
+tt with bcs            11.0 / 11.5         9.7 / 9.5
+tt at -40 C            12.2 / 12.7         10.8 / 10.5
+ss at -40 C with bcs   14.4 / 15.0         12.8 / 12.8
+ff at -40 C with bcs   14.6 / 15.6         13.1 / 13.2
+=====================  ==================  ==================
+
+(runs ``build/diag19/survey/base`` on commit bf2fe73, and ``build/diag19/survey/final`` for the
+first resonator and ``final2`` for the second on the fix.) On the fix the ``trim`` bench finds
+Q codes 13 and 13 at ff with bcs passives at -40 C, and at the locked corners 8 and 7 at tt,
+9 and 8 at ss_cold, 4 and 3 at ss_hot and 7 and 6 at ff_hot, so every one keeps two codes or
+more at each end (runs ``build/diag19/trim4b`` and ``crossed_trim2``). The first resonator's
+extraction finds Q codes 6, 8, 3 and 6 (first resonator layout).
+
+No bench had run the whole circuit at this crossing, because the loop bench runs at the four
+locked corners and the crossed-corner runs took each block's shortest bench. The loop bench
+now runs at ff with bcs passives at -40 C, at 1.2 and 1.32 V, for the rows main_ff_cold,
+rail_margin_ff_cold, inloop_q_res1_ff_cold and inloop_q_res2_ff_cold of
+``signoff/globand.toml``. On commit bf2fe73, with the project's codes, the first two held
+(runs ``build/diag19/loop_1.2`` and ``loop_1.32`` above) and the in-loop Q rows failed, the
+second resonator at 1/Q of -0.0141 and -0.0164 against the limit of 0.005. On the fix the loop
+converts at 58.9 and 62.1 dB with 0.22 and 0.24 V of rail margin, and both resonators run at
+a Q of 340 or more inside the loop (private configuration ``build/diag19/loops.toml``, run
+``build/signoff/loops``).

@@ -467,3 +467,10 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
        and finds no step back at any corner on the extraction. On the schematic, which has
        no midpoint wiring, the largest step back is 0.59 LSB at ff_hot (run
        me/trim_sch_rx_ff_hot)
+   * - 39
+     - At ff, bcs, -40 C no Q code damped the second resonator; with Q codes 6 and 5 the loop
+       ran away.
+     - serious
+     - Rx 0.8% and 1.1% longer; Q search from the damped end.
+     - main_ff_cold, rail_margin_ff_cold, inloop_q_res1_ff_cold, inloop_q_res2_ff_cold
+     - fixed

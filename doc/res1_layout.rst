@@ -301,12 +301,13 @@ The drawing came in over the budget on M (390 and 401 fF against 150) and X (119
 against 100), because the bottom plates alone put about 126 fF on each M node and the channel
 tracks span the row of plates. At the first budget's Q centre that would have ended the Q
 search at code 13 or beyond at ss_cold. Instead of shrinking the row, we centred the Q trim on
-the drawn wiring: Rx is 1.5% longer (39.33 to 39.92 um in the first resonator, 36.45 to 37.00
-um in the second), which moves the Q code by about -2.3 (1% of Rx is 1.5 Q codes, measured on
-the schematic at tt with Rx 4% and 8% longer, runs ``build/me/rx``). That frees about 180 fF on
-each M node at ss_cold. On the extraction the searched Q codes are now 8, 9, 4 and 7 at tt,
-ss_cold, ss_hot and ff_hot, so the Q trim keeps four codes or more at every corner, and 6 MHz
-falls between codes 25 and 436 (next section).
+the drawn wiring with a longer Rx, which frees about 180 fF on each M node at ss_cold. Rx was
+later lengthened again so that the trim also covers ff with bcs passives at -40 C (design
+failures, "Loop ran away at ff with bcs passives at -40 C"), and it is now 40.24 um in the
+first resonator and 37.41 um in the second, against 39.33 and 36.45 um at the first budget.
+On the extraction the searched Q codes are 6, 8, 3 and 6 at tt, ss_cold, ss_hot and ff_hot,
+so the Q trim keeps three codes or more at every corner, and 6 MHz falls between codes 31 and
+444 (next section).
 
 The sensitivities come from diagnostic copies of the schematic without its estimated wire
 loads, with ideal capacitors added (200 fF on a net, 100 fF on a coupling, 20 fF on each
@@ -321,7 +322,8 @@ Centre on the extraction
 
 The trim bench of ``signoff/res1.toml`` searches the codes on the extraction at 1.2 V and
 measures at the corner's supply. The figures below are from ``signoff run signoff/res1.toml
---out build/me/res1_run -j 4`` on 2026-12-21 at 13:30 UTC, on the drawing described here.
+-j 2`` on 2026-12-23 at 01:51 UTC (run ``build/signoff/res1``), on the drawing described here
+with the present Rx.
 
 .. list-table::
    :header-rows: 1
@@ -332,20 +334,20 @@ measures at the corner's supply. The figures below are from ``signoff run signof
      - ss_hot
      - ff_hot
    * - Centre error after trim (%), limit 0.3
-     - 0.014
-     - 0.120
-     - 0.049
-     - 0.098
+     - 0.022
+     - 0.040
+     - 0.063
+     - 0.064
    * - Code, Q code
-     - 213, 8
-     - 47, 9
-     - 25, 4
-     - 436, 7
+     - 220, 6
+     - 51, 8
+     - 31, 3
+     - 444, 6
    * - Centre at codes 0 and 511 against 6 MHz (%)
-     - +22.1, -20.3
-     - +5.0, -32.1
-     - +2.7, -33.3
-     - +44.1, -5.0
+     - +23.0, -19.8
+     - +5.5, -31.8
+     - +3.3, -32.9
+     - +45.0, -4.5
    * - Largest step back at a carry (LSB)
      - 0
      - 0
@@ -353,16 +355,16 @@ measures at the corner's supply. The figures below are from ``signoff run signof
      - 0
    * - Shift from 1.2 V to the corner's supply (%)
      - 0
-     - -0.091
-     - -0.088
-     - +0.082
+     - -0.089
+     - -0.087
+     - +0.081
    * - CPU time of the search (s)
-     - 39
-     - 58
-     - 66
-     - 41
+     - 21
+     - 19
+     - 32
+     - 20
 
-Every corner finds 6 MHz at least 25 codes from either end, and no carry steps back. Each
+Every corner finds 6 MHz at least 31 codes from either end, and no carry steps back. Each
 search starts from a DC operating point of the extraction (``scripts/trim_search.py``), and the
 extraction runs with its parallel cmim plates and identical parallel MOS devices folded into
 one instance each, which leaves 3,003 of its 3,607 elements.

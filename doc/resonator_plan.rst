@@ -46,9 +46,10 @@ first resonator's output common mode, and the comparator takes the second resona
 The Q trim is differential. Each bit is a pair of rppd branches, one from each Rx tap, joined
 through the bit's switch between them. The switch sits at the common mode, so its gate drive
 does not follow the signal, and a branch pair carries no common-mode current. A step is
-about 0.0064 in 1/Q, so that the 16 codes cover the OTA's own damping from ss_hot to ff at
--40 C with bcs passives and leave two codes at each end (crossed corners page). The price
-is a coarser step: after the search, abs(Q) can be as low as about 310 at the search supply. With each
+0.0052 in 1/Q at -40 C and 0.0064 at 85 C. The code of zero damping spreads over about ten
+codes, from ff_hot with wcs passives to ff at -40 C with bcs passives, and Rx is set so that
+this spread sits in the middle of the trim with two codes free at each end (crossed corners
+page). After the search, abs(Q) can be as low as about 310 at the search supply. With each
 branch tied to VCM instead (the earlier form), the outputs' offset above VCM drove about
 18 uA into the VCM buffer, which moved VCM from 0.300 to 0.353 V at tt in the whole circuit.
 

@@ -437,15 +437,24 @@ def search_centre(resonator, qcode, start):
 
 
 def search_q(resonator, code):
-    """1/Q rises close to linearly with the Q code: two points, then steps towards zero damping."""
+    """1/Q rises close to linearly with the Q code: two points, then steps towards zero damping.
+
+    Both first points sit at the damped end. On the schematic the fixture's operating point comes
+    from ngspice's transient fallback, and a resonator undamped to a Q of about -25 or less
+    oscillates there and is linearised at its clipped peak. The AC run then shows a flat response
+    with a Q near +1.5 (second resonator at Q code 4, ff with bcs passives at -40 C).
+    """
     top = 2 ** rb.Q_BITS - 1
-    inverse = {q: 1 / resonator.measure(code, q)[1] for q in (4, 12)}
-    slope = (inverse[12] - inverse[4]) / 8
-    guess = 8 if slope == 0 else int(round(4 - inverse[4] / slope))
-    best = min(max(guess, 0), top)
+    probes = (top - 4, top)
+    inverse = {q: 1 / resonator.measure(code, q)[1] for q in probes}
+    slope = (inverse[probes[1]] - inverse[probes[0]]) / (probes[1] - probes[0])
+    if not slope > 0:
+        raise rb.SimulationError(f"{resonator.cell}: 1/Q does not rise from Q code {probes[0]} to {probes[1]} "
+                                 f"({inverse[probes[0]]:.4f} to {inverse[probes[1]]:.4f}) at code {code}")
+    best = min(max(int(round(probes[1] - inverse[probes[1]] / slope)), 0), top)
     while True:
         damping = 1 / resonator.measure(code, best)[1]
-        step = best - 1 if damping * slope > 0 else best + 1
+        step = best - 1 if damping > 0 else best + 1
         if not 0 <= step <= top or abs(1 / resonator.measure(code, step)[1]) >= abs(damping):
             return best
         best = step

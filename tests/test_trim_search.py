@@ -134,3 +134,36 @@ def test_centre_search_uses_a_code_measured_beyond_6_mhz():
     trim.measure(382, 8)
     assert ts.search_centre(trim, 8, 128) == 301
     assert {128, 382, 300, 301} < trim.codes and len(trim.codes) == 5
+
+
+class LinearDamping:
+    """1/Q rising by a step a Q code through zero at a given code, with the flat response of a
+    clipped operating point (Q of 1.5) wherever the fixture is undamped beyond a Q of -25."""
+
+    def __init__(self, zero, step=0.0055):
+        self.zero, self.step, self.codes, self.cell = zero, step, set(), "res2"
+
+    def measure(self, code, qcode):
+        self.codes.add(qcode)
+        inverse = (qcode - self.zero) * self.step
+        return 6e6, 1.5 if inverse < -1 / 25 else 1 / inverse
+
+
+@pytest.mark.parametrize("zero, qcode", [(12.62, 13), (12.4, 12), (2.27, 2), (2.6, 3), (7.45, 7), (15.7, 15),
+                                         (-1.0, 0)])
+def test_q_search_finds_the_code_nearest_zero_damping(zero, qcode):
+    trim = LinearDamping(zero)
+    assert ts.search_q(trim, 480) == qcode
+    assert len(trim.codes) <= 6
+
+
+def test_q_search_is_not_led_by_a_clipped_operating_point():
+    trim = LinearDamping(15.72)
+    assert trim.measure(480, 4)[1] == 1.5
+    assert ts.search_q(trim, 480) == 15
+
+
+def test_q_search_refuses_damping_that_does_not_rise():
+    trim = LinearDamping(12.6, step=-0.0055)
+    with pytest.raises(rb.SimulationError, match="does not rise"):
+        ts.search_q(trim, 480)
