@@ -38,7 +38,7 @@ not exist yet, so no model figure is given. Every open item, with its reason, is
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 65.1 | 67.3 | 62.1 | 64.2 | schematic, `loop` (2) |
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 65.1 | 67.3 | 62.1 | 64.2 | schematic, `loop` (2) (4) |
 | Tone gain over 128 clocks (not yet compared with the model) | | -0.06 | -0.12 | -0.13 | 0.17 | schematic, `loop` (dB) |
 | Closest approach of a resonator output to a rail | at least 0.15 V | 0.26 | 0.23 | 0.27 | 0.24 | schematic, `loop` |
 | Power while converting | at most 7 mW | 4.01 | 3.22 | 3.44 | 4.79 | schematic, `loop` |
@@ -87,6 +87,12 @@ are missed. Most of it is the deck's integration: at ss_hot a 0.5 ns step instea
 reads both centres 0.16% higher (-0.112 and -0.142% over 140 clocks), which leaves 0.06 and
 0.09% against the fixture, as before the redraw. A shorter step does not fit the loop
 bench's CPU budget yet (doc/design_failures.rst).
+
+(4) These transients carry no device noise, because ngspice's devices are silent in a
+transient, so the SNDR figures hold quantisation noise and distortion only. The first
+resonator's thermal noise, estimated with a .noise run of the resonator in place at tt, by
+itself limits the SNR at -6 dBFS below the specification's 62 dB. No bench of the project
+runs .noise yet.
 
 The trim codes are searched at 1.2 V in a fixture that carries the loop's own loads: the
 quads with their switches held in one state, the wire loads of the core, the direct path's
@@ -171,8 +177,8 @@ packages it uses, runs the tests and then `signoff run` on each configuration.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | in | IF input into rppd, common mode at VCM within 30 mV, 0 dBFS = 0.5 V peak differential; up to 0.3 uA DC flows out of each pin (the resonators' common mode sits above VCM, doc/resonator_plan.rst) |
-| REFP, REFN | in | 8 MHz sine, 0.4 V peak differential, common mode at VCM within 30 mV, rising zero crossing at the falling edge of CLK within 1 ns; up to 2 uA DC flows out of each pin |
+| INP, INN | in | IF input into rppd, driven from 50 Ohm per side, common mode at VCM within 30 mV, 0 dBFS = 0.5 V peak differential; up to 0.3 uA DC flows out of each pin (the resonators' common mode sits above VCM, doc/resonator_plan.rst) |
+| REFP, REFN | in | 8 MHz sine, driven from 50 Ohm per side, 0.4 V peak differential, common mode at VCM within 30 mV, rising zero crossing at the falling edge of CLK within 1 ns; up to 2 uA DC flows out of each pin |
 | VCM | out | about 0.30 V, common mode for the radio's IF and reference drivers; load at most 20 pF and 2 uA |
 | CLK | in | 8 MHz, 50% duty within 2% |
 | IBIAS | in | 10 uA sunk by the macro; 0 when the radio turns it off |
@@ -181,6 +187,12 @@ packages it uses, runs the tests and then `signoff run` on each configuration.
 | QTRIM1[3:0], QTRIM2[3:0] | in | static Q trims, from the same table |
 | DOUT | out | bitstream, changes after the falling edge of CLK; 6 MHz appears at -fs/4, so mix with 1, j, -1, -j (6.010 MHz lands at +10 kHz) |
 | READY | out | high from the 24th rising edge of CLK after EN rises (25th if EN changes inside the synchroniser's setup window) |
+
+Every whole-circuit result here was made with 50 Ohm per side on INP, INN, REFP and REFN.
+The pins feed the resonators' own resistor networks, so the driver's impedance is part of the
+loop. In a whole-circuit run at tt on the schematics, outside CI, an ordinary 1 kOhm IF driver
+and a 200 Ohm reference driver per side made the circuit miss both the SNDR row and the
+rail-margin row.
 
 ## Repository
 
