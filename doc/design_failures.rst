@@ -609,5 +609,9 @@ rail_margin_ff_cold, inloop_q_res1_ff_cold and inloop_q_res2_ff_cold of
 (runs ``build/diag19/loop_1.2`` and ``loop_1.32`` above) and the in-loop Q rows failed, the
 second resonator at 1/Q of -0.0141 and -0.0164 against the limit of 0.005. On the fix the loop
 converts at 58.9 and 62.1 dB with 0.22 and 0.24 V of rail margin, and both resonators run at
-a Q of 340 or more inside the loop (private configuration ``build/diag19/loops.toml``, run
-``build/signoff/loops``).
+a Q of 340 or more inside the loop (CI run of commit bfe07a4, and the same figures before it
+from the private configuration ``build/diag19/loops.toml``, run ``build/signoff/loops``). At
+the four locked corners every row that held before still holds, and inloop_q_res2, which
+missed at ss_cold (185), now holds there (1,738). IM3 of the first resonator on the schematic
+moved from -65.3, -61.6, -58.4 and -54.4 dBc to -66.6, -62.6, -59.2 and -55.5 dBc at tt,
+ss_cold, ss_hot and ff_hot.

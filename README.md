@@ -27,63 +27,71 @@ push-pull NMOS sinks, with a 9-bit centre trim built from cmim plates and unit c
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-22 (commit 5eb6958), at the corner
+Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-23 (commit bfe07a4), at the corner
 named: `signoff run signoff/globand.toml` on the schematics with the estimated wire loads of
-the drawn floor plan, and `signoff run signoff/res1.toml` on the drawn first resonator. The
-loop and IM3 rows were also run by themselves before it, with the same figures (runs
-me/loop_q and me/im3_ic, `signoff sim` at the four corners). tt is 1.2 V and 27 C, ss_cold
-1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The real-number model does
-not exist yet, so no model figure is given. Every open item, with its reason, is in
-`signoff/pending`.
+the drawn floor plan, and `signoff run signoff/res1.toml` on the drawn first resonator. tt is
+1.2 V and 27 C, ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The
+real-number model does not exist yet, so no model figure is given. Every open item, with its
+reason, is in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 65.1 | 67.3 | 62.1 | 64.2 | schematic, `loop` (2) (4) |
-| Tone gain over 128 clocks (not yet compared with the model) | | -0.06 | -0.12 | -0.13 | 0.17 | schematic, `loop` (dB) |
-| Closest approach of a resonator output to a rail | at least 0.15 V | 0.26 | 0.23 | 0.27 | 0.24 | schematic, `loop` |
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 61.5 | 66.9 | 68.1 | 64.0 | schematic, `loop` (2) (4) |
+| Tone gain over 128 clocks (not yet compared with the model) | | -0.14 | -0.16 | -0.25 | 0.14 | schematic, `loop` (dB) |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.25 | 0.23 | 0.27 | 0.26 | schematic, `loop` |
 | Power while converting | at most 7 mW | 4.01 | 3.22 | 3.44 | 4.79 | schematic, `loop` |
-| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.132 | -0.338 | -0.274 | +0.060 | schematic, `loop` (3) |
-| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.223 | -0.371 | -0.303 | +0.004 | schematic, `loop` (3) |
-| Q inside the loop, first and second resonator (fitted) | abs at least 200 | 391, 1215 | 671, 185 | 271, 210 | -563, -334 | schematic, `loop` |
-| First resonator centre after trim, in the fixture | within 0.3% | 0.023 | 0.112 | 0.049 | 0.122 | schematic, `trim` (1) |
-| Second resonator centre after trim, in the fixture | within 0.3% | 0.030 | 0.131 | 0.048 | 0.097 | schematic, `trim` |
-| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.093, -0.083 | -0.083, -0.072 | +0.100, +0.105 | schematic, `trim` (%) |
-| Q codes left at the nearer end (first, second) | at least 2 | 6, 6 | 5, 4 | 5, 5 | 7, 7 | schematic, `trim` |
-| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -65.3 | -61.6 | -58.4 | -54.4 | schematic, `im3` (1) |
-| Phase margin, differential loops (first, second) | at least 45 deg | 63.9, 57.5 | 63.0, 57.0 | 69.5, 64.0 | 63.4, 56.9 | schematic, `stability` |
-| Phase margin, common-mode loops (first, second) | at least 45 deg | 58.8, 54.8 | 61.4, 58.1 | 58.6, 54.9 | 54.3, 49.6 | schematic, `stability` |
+| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.160 | -0.269 | -0.256 | -0.029 | schematic, `loop` (3) |
+| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.203 | -0.287 | -0.347 | -0.046 | schematic, `loop` (3) |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | 259, 687 | 267, 1738 | 240, 474 | 1265, -310 | schematic, `loop` |
+| First resonator centre after trim, in the fixture | within 0.3% | 0.004 | 0.044 | 0.032 | 0.066 | schematic, `trim` (1) |
+| Second resonator centre after trim, in the fixture | within 0.3% | 0.006 | 0.049 | 0.096 | 0.086 | schematic, `trim` |
+| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.092, -0.081 | -0.084, -0.073 | +0.092, +0.071 | schematic, `trim` (%) |
+| Q codes left at the nearer end (first, second) | at least 2 | 7, 7 | 6, 7 | 4, 3 | 7, 6 | schematic, `trim` |
+| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -66.6 | -62.6 | -59.2 | -55.5 | schematic, `im3` (1) |
+| Phase margin, differential loops (first, second) | at least 45 deg | 63.5, 56.6 | 62.4, 56.0 | 69.0, 62.9 | 62.8, 55.8 | schematic, `stability` |
+| Phase margin, common-mode loops (first, second) | at least 45 deg | 58.8, 54.8 | 61.4, 58.0 | 58.6, 54.9 | 54.2, 49.6 | schematic, `stability` |
 | Phase margin of the VCM buffer, 0 to 20 pF | at least 45 deg | 81.7 | 78.3 | 80.4 | 81.9 | schematic, `stability` |
 | Smallest Vds - Vdsat in each OTA (first, second) | at least 0 V | 0.101, 0.101 | 0.052, 0.052 | 0.031, 0.031 | 0.073, 0.073 | schematic, `stability` |
 | OTA back at its operating point after both outputs at VDD | at most 2 us | 0.60, 0.44 | 0.85, 0.64 | 0.64, 0.50 | 0.44, 0.32 | schematic, `startup` |
 | Comparator decision valid, inputs of 1 mV down to 0 | at most 20 ns | 1.50 | 3.04 | 2.48 | 1.06 | schematic, `cmp` |
 | Supply current powered down, IBIAS off | at most 5 uA | | | | 2.22 | schematic, `pdown` |
 | Common-mode error 2 us after enable | at most 10 mV | 1.3 | 0.3 | 0.8 | 2.6 | schematic, `wake` |
-| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.09 | 0.12 | 0.16 | 0.10 | schematic, `wake` |
+| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.09 | 0.12 | 0.11 | 0.10 | schematic, `wake` |
 | READY after enable | 24 clocks | 24 | 24 | 24 | 24 | schematic, `wake` |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus, `seq` |
 | Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
 | First resonator drawn: DRC items, LVS, area, wiring | 0, match | 0, match, 0.407 mm2, 6.02 pF | | | | layout, `signoff/res1.toml` |
-| First resonator centre after trim, on its extraction | within 0.3% | 0.014 | 0.120 | 0.049 | 0.098 | extracted layout, `trim` in `signoff/res1.toml` |
-| First resonator code and Q code on its extraction | 10 to 501, 2 to 13 | 213, 8 | 47, 9 | 25, 4 | 436, 7 | extracted layout, `trim` in `signoff/res1.toml` |
+| First resonator centre after trim, on its extraction | within 0.3% | 0.022 | 0.040 | 0.063 | 0.064 | extracted layout, `trim` in `signoff/res1.toml` |
+| First resonator code and Q code on its extraction | 10 to 501, 2 to 13 | 220, 6 | 51, 8 | 31, 3 | 444, 6 | extracted layout, `trim` in `signoff/res1.toml` |
 | Largest step back at a carry of the centre trim, on the extraction | | 0 | 0 | 0 | 0 | extracted layout, `trim` in `signoff/res1.toml` (LSB) |
+
+The specification's ranges also allow fast transistors with bcs passives at -40 C, where the
+resonators need the most damping from the Q trim. The loop bench runs there too, at 1.2 and
+1.32 V, with the codes searched there at 1.2 V (Q codes 13 and 13):
+
+| Figure at ff, bcs passives, -40 C | Limit | 1.2 V | 1.32 V | From |
+|---|---|---|---|---|
+| SNDR of the whole circuit, 1024 clocks | at least 58 dB | 58.9 | 62.1 | schematic, `loop` (4) |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.22 | 0.24 | schematic, `loop` |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | 351, 343 | 3789, 1970 | schematic, `loop` |
 
 (1) The specification judges these rows on the first resonator's extracted layout. res1 is
 drawn on cmim plates and its centre is met on its extraction at every corner in
 `signoff/res1.toml` (doc/res1_layout.rst), but its layout key is not in
 `signoff/globand.toml` yet, so the whole-circuit benches and these rows still use the
 schematic with the estimated wire loads of the drawn floor plan. IM3 on the extraction, run
-once by `make im3-extracted` and not in CI, reads -62.3, -60.4, -57.7 and -58.4 dBc at tt,
-ss_cold, ss_hot and ff_hot (doc/resonator_attempts.rst).
+once by `make im3-extracted` and not in CI, read -62.3, -60.4, -57.7 and -58.4 dBc at tt,
+ss_cold, ss_hot and ff_hot with the earlier Rx (doc/resonator_attempts.rst), and was not run
+again after Rx was lengthened for the Q trim's reach.
 
 (2) On the plate schematics the loop deck stopped now and then with "timestep too small" a
 nanosecond or two after a rising clock edge, while the comparator regenerates, when ngspice's
 trtol was put back to 7 for the co-simulated deck. The bench keeps trtol at 1, which takes
-173 to 178 time points a clock against 116 to 118, and runs through at every corner
+172 to 180 time points a clock against 116 to 118, and runs through at every corner
 (doc/design_failures.rst).
 
-(3) Both resonators read 0.06 to 0.26% lower inside the loop than the fixture at the same
-codes and supply, most where the codes and the supply are low, and the in-loop centre rows
-are missed. Most of it is the deck's integration: at ss_hot a 0.5 ns step instead of 2 ns
+(3) Both resonators read 0.09 to 0.25% lower inside the loop than the fixture at the same
+codes and supply, most where the supply is low, and the in-loop centre rows are missed. Most of it is the deck's integration: at ss_hot a 0.5 ns step instead of 2 ns
 reads both centres 0.16% higher (-0.112 and -0.142% over 140 clocks), which leaves 0.06 and
 0.09% against the fixture, as before the redraw. A shorter step does not fit the loop
 bench's CPU budget yet (doc/design_failures.rst).
@@ -104,8 +112,8 @@ codes and supply, and most of that was the loop deck's own integration: Gear's s
 lowers a resonance by (w h)^2 / 3 at the 2 ns steps that cover most of each clock, and over
 312 clocks at ss_cold the trapezoidal rule read both resonators 0.12 to 0.14% higher. The
 trapezoidal rule rings on the stiff gate nodes of the DAC's clock logic and stopped the whole
-loop at tt and ss_cold, so the deck stays on Gear. On the plate schematics the offset is 0.06
-to 0.26% (3).
+loop at tt and ss_cold, so the deck stays on Gear. On the plate schematics the offset is 0.09
+to 0.25% (3).
 
 Every deck that starts the circuit without a DC operating point (loop, wake, pdown, im3)
 starts each trim midpoint at its own DC level, solved once a corner from a deck of every
@@ -121,26 +129,26 @@ levels well before the retiming edge. The DAC, direct-path and bias decks (`rfda
 bias and power-down bench was also run once at eight crossings of supply, temperature and
 passive corner (doc/crossed_corners.rst).
 
-Wall time of each bench in that `.ci/run` (commit 5eb6958, 63.3 minutes and 314 CPU-minutes
-in all on eight cores), one ngspice thread a run. Beside it ran, at the lowest priority, the
-four IM3 runs on the first resonator's extraction for its first 50 minutes, and at normal
-priority one diagnostic loop run for its first 20 minutes.
+Wall time of each bench in that `.ci/run` (commit bfe07a4, 74.4 minutes and 390 CPU-minutes
+in all on eight cores, with nothing else running), one ngspice thread a run.
 
 | Bench | Time a corner |
 |---|---|
-| `loop`, 1080 clocks with the in-place trim search | 52 to 56 min (49 to 52 CPU-minutes) |
+| `loop`, 1080 clocks with the in-place trim search | 48 to 51 min at the four corners, 43 to 44 min at ff with bcs passives at -40 C (42 to 49 CPU-minutes) |
 | `im3` with its trim search | 8 to 9 min |
-| `wake` (trim search, settled run and wake-up run) | 7 to 8 min |
-| `pdown` (ff_hot) | 2 min |
-| `trim` | 4 to 5 min |
+| `wake` (trim search, settled run and wake-up run) | 6 to 7 min |
+| `pdown` (ff_hot) | 1 min |
+| `trim` | 4 min |
 | `stability` with its trim search and the VCM buffer | 1 to 2 min |
 | `startup` | under 1 min |
 | `trim` on res1's extraction (`signoff/res1.toml`) | about 2 min |
 
-The loop corners are the critical path: set-up, build and tests take the first 4 minutes, the
-four loop runs the next 56, and the planted faults' reruns the last 4. The loop bench keeps
-trtol at 1 (2) and misses its budget of 45 CPU-minutes a corner. The whole run meets 75
-minutes.
+The loop runs are the critical path. Set-up, build and tests take the first 4 minutes, and the
+four loop runs at the locked corners start at once and end 49 to 51 minutes later. The two runs
+at ff with bcs passives at -40 C are started 24 minutes in, after the shorter benches, and end
+at 72 minutes, and the planted faults' reruns take the last 2. The loop bench keeps trtol at 1
+(2) and misses its budget of 45 CPU-minutes a corner at the four locked corners. The whole run
+takes 74.4 minutes, just inside 75.
 
 ## Use
 
