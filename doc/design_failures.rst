@@ -535,7 +535,7 @@ A whole-circuit run at ff with bcs passives, -40 C and 1.2 V, with the codes TRI
 QTRIM1 6, TRIM2 478 and QTRIM2 5, grew into an oscillation at 6 MHz within 2 us of the reset
 release. The second resonator's differential output reached 0.68 V peak by clock 34, both
 resonators then clipped, and the outputs came to 2 mV from VSS (the ``loop`` deck with those
-codes for 120 clocks, diagnostic copy ``build/diag19/issue_codes_1v2``). The trim fixture reads
+codes for 120 clocks, diagnostic copy ``build/diag19/runaway_codes_1v2``). The trim fixture reads
 those codes at -0.58% with a Q of -24 in the first resonator and -0.17% with a Q of -27.5 in
 the second. A ring test of each resonator in the same fixture, kicked by a 2 uA pulse from its
 operating point, grows until it clips at 0.72 V.
