@@ -532,13 +532,14 @@ Loop ran away at ff with bcs passives at -40 C
 ----------------------------------------------
 
 A whole-circuit run at ff with bcs passives, -40 C and 1.2 V, with the codes TRIM1 478,
-QTRIM1 6, TRIM2 478 and QTRIM2 5, grew into an oscillation at 6 MHz within 2 us of the reset
-release. The second resonator's differential output reached 0.68 V peak by clock 34, both
+QTRIM1 6, TRIM2 478 and QTRIM2 5, grew into an oscillation at 6 MHz within 2.2 us of the
+reset release. The second resonator's differential output reached 0.68 V peak by clock 34, both
 resonators then clipped, and the outputs came to 2 mV from VSS (the ``loop`` deck with those
 codes for 120 clocks, diagnostic copy ``build/diag19/runaway_codes_1v2``). The trim fixture reads
 those codes at -0.58% with a Q of -24 in the first resonator and -0.17% with a Q of -27.5 in
 the second. A ring test of each resonator in the same fixture, kicked by a 2 uA pulse from its
-operating point, grows until it clips at 0.72 V.
+operating point, grows until it clips at 0.72 V (``build/diag19/ring.py``, runs
+``build/diag19/fx``).
 
 The project's own search picks other codes there: 470 and Q code 15 for the first resonator,
 485 and Q code 12 for the second. With them the whole loop converted at 58.5 dB at 1.2 V and
