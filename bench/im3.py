@@ -57,7 +57,7 @@ def two_tone_deck(header, netlist, folder, code, qcode, supply, amplitudes):
     cells = Path(netlist).read_text()
     levels = wc.midpoint_levels(Path(header).read_text(), cells, "res1", supply, folder)
     lines += wc.midpoint_conditions(cells, "res1", code, levels, "xdut.")
-    lines += [rb.OPTIONS, ".control", "set num_threads=1",
+    lines += [rb.OPTIONS, rb.KLU, ".control", "set num_threads=1",
               "save v(outp) v(outn) i(vdd)",
               f"tran {STEP_S} {stop} 0 {STEP_S}",
               f"meas tran idd avg i(vdd) from={SETTLE_S} to={stop}",
@@ -71,7 +71,7 @@ def two_tone_deck(header, netlist, folder, code, qcode, supply, amplitudes):
 def idle_current(header, netlist, folder, cell, code, qcode, supply):
     lines = [f"{cell} idle current", f".include {header}", f".include {netlist}"]
     lines += rb.fixture(cell, code, qcode, supply, drive=False, cells=rb.CellNetlist.read(netlist, cell))
-    lines += [rb.OPTIONS, ".control", "set num_threads=1",
+    lines += [rb.OPTIONS, rb.KLU, ".control", "set num_threads=1",
               "save i(vdd)", "tran 1n 4u", "meas tran idd avg i(vdd) from=2u to=4u",
               "rusage all", ".endc", ".end"]
     output = ngspice_run.run("\n".join(lines) + "\n", folder, f"{cell}_idle").log

@@ -2,9 +2,10 @@
 """Loop gains of each resonator's OTA in place at its trimmed codes: differential and CMFB loops, Vds margins.
 
 Both loops are broken with Middlebrook's double injection, so the loading on either side of
-the break stays as in the circuit. The differential loop is broken between the OTA outputs
-and the network, the common-mode loop between the CMFB sense node and its input gate. The
-bench works on a copy of each cell's subcircuits, with the break nodes brought out as ports.
+the break stays as in the circuit. The differential loop is broken at the OTA's input gates, the
+common-mode loop between the CMFB sense node and its input gate. The
+bench works on a flat copy of each cell, schematic or extraction, with the break nodes brought
+out as ports.
 """
 
 import re
@@ -22,62 +23,42 @@ CELLS = ("res1", "res2")
 KIT_CELLS = rb.pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VCM_LOADS_F = (0.0, 2e-12, 5e-12, 20e-12)
 VCM_LOAD_A = 2e-6
-CONTROL_PINS = ("PD", "PD_N", "RST")
+# the OTA's power-down and reset inputs, as nets of the cell
+CONTROL_NETS = ("pd", "pd_n", "rst")
+SENSE_NET = "xota_cms"
 
 
-def instance(body, cell_suffix):
-    """The line that instantiates the subcircuit whose name ends in cell_suffix."""
-    for number, line in enumerate(body):
-        fields = line.split(";")[0].split()
-        if fields and fields[0].upper().startswith("X") and fields[-1].endswith(cell_suffix):
-            return number, fields
-    raise rb.SimulationError(f"no instance of *{cell_suffix}")
+def reference_devices(cell):
+    """The OTA's amplifying devices in the cell's own schematic. Power-down and reset switches
+    are driven from control nets and are not in saturation."""
+    reference = rb.CellNetlist.read(rb.DESIGN / f"{cell}.spice", cell)
+    return [device for device in reference.devices if device.path.startswith("xota.")
+            and device.model in rb.MOS_MODELS and device.nodes[1] not in CONTROL_NETS]
 
 
 def broken_cells(text, cell):
-    """Copies of the cell: {cell}_dm with the OTA outputs on ports OAP/OAN, {cell}_cm with the
-    CMFB sense gate on port CMG and the sense node on port CMS."""
-    cells = rb.parse_subckts(text)
-    header, body = cells[cell].text[0], cells[cell].text[1:-1]
-    ota_name = f"{cell}_ota"
-    ota_header, ota_body = cells[ota_name].text[0], cells[ota_name].text[1:-1]
-    ota_ports = ota_header.split()[2:]
+    """Flat copies of the cell, from its schematic or its extraction alike: {cell}_dm with the
+    OTA's input gates moved off XP and XN onto ports GP and GN, and {cell}_cm with the CMFB
+    sense gate moved off the sense node onto port CMG and the sense node brought out as CMS."""
+    cells = rb.CellNetlist(text, cell)
     out = []
-
-    # differential break
-    number, fields = instance(body, ota_name)
-    ports = dict(zip(ota_ports, fields[1:-1]))
-    wiring = [("OAP" if port == "OUTP" else "OAN" if port == "OUTN" else ports[port]) for port in ota_ports]
-    dm_body = list(body)
-    dm_body[number] = " ".join([fields[0]] + wiring + [ota_name])
-    out += [f"{header.replace(cell, cell + '_dm', 1)} OAP OAN"] + dm_body + [".ends"]
-
-    # common-mode break inside a copy of the OTA
-    cm_ota = []
-    for line in ota_body:
-        code = line.split(";")[0].split()
-        if code and code[0].upper().startswith("XM") and len(code) > 3 and code[2] == "cms":
-            code[2] = "CMG"
-            line = " ".join(code)
-        cm_ota.append(line)
-    out += [f"{ota_header.replace(ota_name, ota_name + '_cm', 1)} CMS CMG"] + cm_ota + [".ends"]
-    cm_body = list(body)
-    cm_body[number] = " ".join(fields[:-1] + ["CMS", "CMG", ota_name + "_cm"])
-    out += [f"{header.replace(cell, cell + '_cm', 1)} CMS CMG"] + cm_body + [".ends"]
-    # power-down and reset switches are driven from control pins and are not in saturation
-    amplifying = [tokens[0] for tokens in cells[ota_name].elements
-                  if tokens[0].upper().startswith("XM") and tokens[2].upper() not in CONTROL_PINS]
-    return "\n".join(out) + "\n", amplifying
+    for kind, gates, ports in (("dm", {"xp": "gp", "xn": "gn"}, ["gp", "gn"]),
+                               ("cm", {SENSE_NET: "cmg"}, [SENSE_NET, "cmg"])):
+        for net in gates:
+            if not cells.find(gate=net):
+                raise rb.SimulationError(f"{cell}: no device with its gate on {net}")
+        out.append(cells.flat_subckt(f"{cell}_{kind}", gates=gates, ports=ports))
+    return "".join(out)
 
 
 def loop_deck(header, netlist, extra, cell, kind, code, qcode, supply):
     lines = [f"{cell} {kind} loop gain", f".include {header}", f".include {netlist}", f".include {extra}"]
-    lines += trim_fixture(cell, code, qcode, supply, kind, rb.CellNetlist.read(netlist, cell))
+    lines += trim_fixture(cell, code, qcode, supply, kind, rb.CellNetlist.read(extra, f"{cell}_{kind}"))
     if kind == "dm":
         # the N-side sources are turned round, so both sides inject in antiphase with acmag=1
-        lines += ["VLP OUTP OAP dc 0 ac 1", "VLN OAN OUTN dc 0 ac 1",
-                  "ILP 0 OUTP dc 0 ac 0", "ILN OUTN 0 dc 0 ac 0"]
-        forward, back = "v(outp)-v(outn)", "v(oap)-v(oan)"
+        lines += ["VLP GP XP dc 0 ac 1", "VLN XN GN dc 0 ac 1",
+                  "ILP 0 GP dc 0 ac 0", "ILN GN 0 dc 0 ac 0"]
+        forward, back = "v(gp)-v(gn)", "v(xp)-v(xn)"
         current = "-i(vlp)-i(vln)"
         switch = ["alter @vlp[acmag]=0", "alter @vln[acmag]=0", "alter @ilp[acmag]=1", "alter @iln[acmag]=1"]
         injected = 2
@@ -98,7 +79,7 @@ def loop_deck(header, netlist, extra, cell, kind, code, qcode, supply):
 def trim_fixture(cell, code, qcode, supply, kind, cells):
     lines = rb.fixture(cell, code, qcode, supply, drive=False, cells=cells)
     dut = lines[-1].split()
-    extra = ["OAP", "OAN"] if kind == "dm" else ["CMS", "CMG"]
+    extra = ["GP", "GN"] if kind == "dm" else ["CMS", "CMG"]
     lines[-1] = " ".join(dut[:-1] + extra + [f"{cell}_{kind}"])
     return lines
 
@@ -175,44 +156,45 @@ def vcm_buffer_margin(header, netlist, folder, supply):
     return worst, cpu
 
 
-def vds_margin(header, netlist, folder, cell, devices, code, qcode, supply):
+def vds_margin(header, netlist, folder, cell, code, qcode, supply):
+    """Smallest Vds - Vdsat over the OTA's amplifying devices, each found in the simulated
+    netlist by its terminals, every finger of a drawn device included."""
+    cells = rb.CellNetlist.read(netlist, cell)
     lines = [f"{cell} operating point", f".include {header}", f".include {netlist}"]
-    lines += rb.fixture(cell, code, qcode, supply, drive=False, cells=rb.CellNetlist.read(netlist, cell))
+    lines += rb.fixture(cell, code, qcode, supply, drive=False, cells=cells)
     lines += [rb.OPTIONS, ".control", "set num_threads=1", "op"]
-    text = Path(netlist).read_text()
-    kinds = {}
-    for fields in rb.parse_subckts(text)[f"{cell}_ota"].elements:
-        if fields[0] in devices:
-            kinds[fields[0]] = "sg13_lv_pmos" if "sg13_lv_pmos" in fields else "sg13_lv_nmos"
-    for device in devices:
-        path = f"@n.xdut.xota.{device.lower()}.n{kinds[device]}"
-        lines += [f"print {path}[vds] {path}[vdss]"]
+    parts = {}
+    for device in reference_devices(cell):
+        parts[device.path] = cells.counterparts(device)
+        if not parts[device.path]:
+            raise rb.SimulationError(f"{cell}: {device.path} has no counterpart in the netlist")
+    for found in parts.values():
+        lines += [f"print {part.probe('xdut.', 'vds')} {part.probe('xdut.', 'vdss')}" for part in found]
     lines += ["rusage all", ".endc", ".end"]
     output = ngspice_run.run("\n".join(lines) + "\n", folder, f"{cell}_op").log
     worst = (np.inf, "")
-    for device in devices:
-        path = f"@n.xdut.xota.{device.lower()}.n{kinds[device]}"
-        vds = re.findall(rf"^{re.escape(path)}\[vds\]\s*=\s*([-+0-9.eE]+)", output, re.M | re.I)
-        vdss = re.findall(rf"^{re.escape(path)}\[vdss\]\s*=\s*([-+0-9.eE]+)", output, re.M | re.I)
-        if not vds or not vdss:
-            raise rb.SimulationError(f"{cell}: no operating point for {device}")
-        margin = abs(float(vds[-1])) - abs(float(vdss[-1]))
-        worst = min(worst, (margin, device))
+    for path, found in parts.items():
+        for part in found:
+            vds, vdss = (re.findall(rf"^{re.escape(part.probe('xdut.', quantity))}\s*=\s*([-+0-9.eE]+)",
+                                    output, re.M | re.I) for quantity in ("vds", "vdss"))
+            if not vds or not vdss:
+                raise rb.SimulationError(f"{cell}: no operating point for {path} ({part.name})")
+            worst = min(worst, (abs(float(vds[-1])) - abs(float(vdss[-1])), path))
     rb.log(f"{cell}: smallest Vds - Vdsat {worst[0]:.3f} V at {worst[1]}")
     return worst[0], rb.cpu_seconds(output)
 
 
 def main():
     header, netlist, folder, vdd = rb.environment()
+    netlist = rb.folded(netlist, folder)
     figures = {}
     cpu = 0.0
     for cell in CELLS:
         code, qcode, searched = trim_search.search_cell(header, netlist, folder / "trim", cell)
         cpu += searched.cpu
         figures[f"{cell}_code"], figures[f"{cell}_qcode"] = code, qcode
-        extra_text, devices = broken_cells(Path(netlist).read_text(), cell)
         extra = folder / f"{cell}_broken.spice"
-        extra.write_text(extra_text)
+        extra.write_text(broken_cells(Path(netlist).read_text(), cell))
         for kind in ("dm", "cm"):
             run_folder = folder / f"{cell}_{kind}"
             run_folder.mkdir(exist_ok=True)
@@ -221,7 +203,7 @@ def main():
             margin, crossing, low = phase_margin(run_folder)
             rb.log(f"{cell} {kind}: unity gain at {crossing / 1e6:.1f} MHz, low-frequency gain {low:.1f}")
             figures[f"{cell}_{kind}_pm_deg"] = margin
-        margin, seconds = vds_margin(header, netlist, folder, cell, devices, code, qcode, vdd)
+        margin, seconds = vds_margin(header, netlist, folder, cell, code, qcode, vdd)
         cpu += seconds
         figures[f"{cell}_min_vds_margin_v"] = margin
     figures["vcm_pm_deg"], seconds = vcm_buffer_margin(header, netlist, folder, vdd)

@@ -22,13 +22,13 @@ def deck(header, netlist, cell, supply):
     lines = [f"{cell} start-up from both outputs at VDD", f".include {header}", f".include {netlist}"]
     # The Q code sits at the damped end, so that the resonator's own ringing, undamped at some
     # corners between codes, is not read as a slow start.
-    lines += rb.fixture(cell, 256, Q_CODE, supply, drive=False)
+    lines += rb.fixture(cell, 256, Q_CODE, supply, drive=False, cells=rb.CellNetlist.read(netlist, cell))
 
     # bench switches tie both outputs to VDD, then let go
     hold = f"pwl(0 0 0.2u 0 0.21u 1 {RELEASE_S - 10e-9} 1 {RELEASE_S} 0)"
     lines += [f"VHOLD hold 0 {hold}", ".model force sw vt=0.5 vh=0 ron=10 roff=1e12",
               "SFP OUTP VDD hold 0 force", "SFN OUTN VDD hold 0 force"]
-    lines += [rb.OPTIONS, ".control", "set num_threads=1",
+    lines += [rb.OPTIONS, rb.KLU, ".control", "set num_threads=1",
               "save v(outp) v(outn) v(vcm)",
               f"tran 2n {STOP_S} 0 2n",
               "linearize v(outp) v(outn) v(vcm)",
@@ -60,6 +60,7 @@ def recovery_us(data):
 
 def main():
     header, netlist, folder, vdd = rb.environment()
+    netlist = rb.folded(netlist, folder)
     figures = {}
     for cell in CELLS:
         run_folder = folder / cell

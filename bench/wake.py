@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import ngspice_run  # noqa: E402
+import resbench as rb  # noqa: E402
 import trim_search  # noqa: E402
 import whole_circuit as wc  # noqa: E402
 
@@ -28,20 +29,20 @@ PAIRS = {
     "res2_in": ("x2p", "x2n"),
     "sum": ("sump", "sumn"),
 }
-# bias currents: the devices that set each block's operating point
+# bias currents: the devices that set each block's operating point, by cell and schematic path
 BIAS_DEVICES = {
-    "ib1": ("xbias.xn1", "nmos"),
-    "ib2": ("xbias.xn2", "nmos"),
-    "ib3": ("xbias.xn3", "nmos"),
-    "vcm_tail": ("xbias.xp2", "pmos"),
-    "eldac": ("xeldac.xmout", "pmos"),
+    "ib1": ("bias", "xn1"),
+    "ib2": ("bias", "xn2"),
+    "ib3": ("bias", "xn3"),
+    "vcm_tail": ("bias", "xp2"),
+    "eldac": ("eldac", "xmout"),
 }
 for block in ("res1", "res2"):
     BIAS_DEVICES.update({
-        f"{block}_tail": (f"x{block}.xota.xmt", "pmos"),
-        f"{block}_out_p": (f"x{block}.xota.xm8", "nmos"),
-        f"{block}_out_n": (f"x{block}.xota.xm7", "nmos"),
-        f"{block}_cmfb": (f"x{block}.xota.xmct", "pmos"),
+        f"{block}_tail": (block, "xota.xmt"),
+        f"{block}_out_p": (block, "xota.xm8"),
+        f"{block}_out_n": (block, "xota.xm7"),
+        f"{block}_cmfb": (block, "xota.xmct"),
     })
 
 
@@ -49,19 +50,38 @@ def probe(node, prefix):
     return f"v({node})" if node == "VCM" else f"v({prefix}{node})"
 
 
-def current_probe(device, prefix):
-    path, kind = device
-    return f"@n.{prefix}{path}.nsg13_lv_{kind}[ids]"
+def current_parts(cells):
+    """Each bias device's parts in the simulated netlist, as paths under the core, found by
+    their terminals: a drawn device may be many fingers, whose currents add."""
+    found = {}
+    for name, (cell, path) in BIAS_DEVICES.items():
+        reference = rb.CellNetlist.read(rb.DESIGN / f"{cell}.spice", cell)
+        device = next((device for device in reference.devices if device.path == path), None)
+        if device is None:
+            raise ngspice_run.SimulationError(f"{cell} has no device {path}")
+        parts = rb.CellNetlist(cells, cell).counterparts(device)
+        if not parts:
+            raise ngspice_run.SimulationError(f"{cell}: {path} has no counterpart in the netlist")
+        found[name] = [f"x{cell}.{part.path}.n{part.model}" for part in parts]
+    return found
 
 
-def probes(prefix):
+def current_probe(part, prefix):
+    return f"@n.{prefix}{part}[ids]"
+
+
+def probes(prefix, parts):
     voltages = []
     for plus, minus in PAIRS.values():
         voltages.append(probe(plus, prefix))
         if minus:
             voltages.append(probe(minus, prefix))
-    currents = [current_probe(device, prefix) for device in BIAS_DEVICES.values()]
+    currents = [current_probe(part, prefix) for found in parts.values() for part in found]
     return voltages, currents
+
+
+def bias_current(wave, parts, prefix):
+    return sum(wave[current_probe(part, prefix)] for part in parts)
 
 
 def common_modes(wave, prefix):
@@ -74,9 +94,9 @@ def common_modes(wave, prefix):
     return values
 
 
-def wake_deck(header, cells, codes, vdd, folder):
-    voltages, currents = probes("xdut.xcore.")
-    body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
+def wake_deck(header, cells, codes, vdd, folder, parts):
+    voltages, currents = probes("xdut.xcore.", parts)
+    body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear", rb.KLU]
     body += wc.stimulus(vdd, 6.010e6, None) + wc.code_sources(codes, vdd) + wc.instance("cells")
     body += wc.trim_initial_conditions(header, cells, codes, vdd, "xdut.xcore.", folder)
     stop = wc.edge_time(25)
@@ -89,10 +109,10 @@ def wake_deck(header, cells, codes, vdd, folder):
     return wc.deck("* GLOBAND wake-up from power-down", body, control), names
 
 
-def settled_deck(header, cells, codes, vdd, folder):
-    voltages, currents = probes("xcore.")
+def settled_deck(header, cells, codes, vdd, folder, parts):
+    voltages, currents = probes("xcore.", parts)
     trims, qtrims = wc.pin_names()
-    body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear"]
+    body = wc.includes(header, cells, "cells") + [".options reltol=1e-4 method=gear", rb.KLU]
     body += wc.stimulus(vdd, 6.010e6, None, en=False) + wc.code_sources(codes, vdd)
     # Enabled from the start and out of reset after 1 us, so the sinks' bias feeds start
     # shorted as they do after a wake-up. Released at once, they took longer than the run.
@@ -120,10 +140,11 @@ def main():
 
     # the codes that the radio would load at this corner, since mid codes leave the loop detuned
     codes, found = trim_search.searched_codes(folder / "trim")
-    text, names = settled_deck(header, cells, codes, vdd, folder)
+    parts = current_parts(cells)
+    text, names = settled_deck(header, cells, codes, vdd, folder, parts)
     settled_run = ngspice_run.run(text, folder, "settled")
     settled = wc.read_wrdata(folder / "settled_wave.txt", names)
-    text, names = wake_deck(header, cells, codes, vdd, folder)
+    text, names = wake_deck(header, cells, codes, vdd, folder, parts)
     wake_run = ngspice_run.run(text, folder, "wake")
     wake = wc.read_wrdata(folder / "wake_wave.txt", names)
 
@@ -136,9 +157,9 @@ def main():
     cm_errors = {name: abs(now_cm[name] - final_cm[name]) for name in PAIRS}
 
     bias_errors = {}
-    for name, device in BIAS_DEVICES.items():
-        final = wc.average(settled["time"], settled[current_probe(device, "xcore.")], end - AVERAGE_S, end)
-        now = float(np.interp(at, wake["time"], wake[current_probe(device, "xdut.xcore.")]))
+    for name, paths in parts.items():
+        final = wc.average(settled["time"], bias_current(settled, paths, "xcore."), end - AVERAGE_S, end)
+        now = float(np.interp(at, wake["time"], bias_current(wake, paths, "xdut.xcore.")))
         if abs(final) < 1e-7:
             raise ngspice_run.SimulationError(f"{name} carries no current when settled")
         bias_errors[name] = abs(now - final) / abs(final)

@@ -131,6 +131,7 @@ class CellNetlist:
         top = self.subckts[cell]
         self.ports = list(top.ports)
         self.devices = []
+        self.passives = []
         self.paths = {port: port for port in self.ports}
         self.hierarchical = False
         self._expand(top, {port: port for port in self.ports}, "", "", {})
@@ -167,9 +168,28 @@ class CellNetlist:
                 child_scope = {key: evaluate(value, scope) for key, value in child.defaults.items()}
                 child_scope.update({key: value for key, value in params.items() if isinstance(value, float)})
                 self._expand(child, inner, f"{flat_prefix}{name}_", f"{path_prefix}{name}.", child_scope)
-            elif model is not None and model.upper() not in ("C", "R"):
+            elif model in ("C", "R"):
+                self.passives.append((flat_prefix + name, [net(node) for node in nodes], evaluate(tokens[3], scope)))
+            elif model is not None:
                 self.devices.append(Device(flat_prefix + name, path_prefix + name, model,
                                            [net(node) for node in nodes], params))
+
+    def flat_subckt(self, name, gates=None, ports=()):
+        """The cell as one flat subcircuit, every element under its flat name.
+
+        gates moves the gates of MOS devices from one flat net to another, which breaks a loop
+        at a device's terminal; ports are flat nets appended to the cell's own ports."""
+        gates = {old.lower(): new.lower() for old, new in (gates or {}).items()}
+        lines = [f".subckt {name} {' '.join(self.ports + [port.lower() for port in ports])}"]
+        for device in self.devices:
+            nodes = list(device.nodes)
+            if device.model in MOS_MODELS and nodes[1] in gates:
+                nodes[1] = gates[nodes[1]]
+            params = " ".join(f"{key}={value:.12g}" if isinstance(value, float) else f"{key}={value}"
+                              for key, value in device.params.items())
+            lines.append(f"{device.name} {' '.join(nodes)} {device.model} {params}".rstrip())
+        lines += [f"{element} {' '.join(nodes)} {value:.12g}" for element, nodes, value in self.passives]
+        return "\n".join(lines + [f".ends {name}"]) + "\n"
 
     def node(self, net, prefix=""):
         """The simulator's name of a flat net under the instance prefix (xdut.). A port keeps

@@ -7,6 +7,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import cell_netlist
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CODE_MODELS = "/usr/local/lib/ngspice"
@@ -65,12 +67,19 @@ def node_voltages(output):
 
 
 def header_and_cells():
-    """The corner's model header and the cells' netlist that the sign-off command provides."""
+    """The corner's model header and the cells' netlist that the sign-off command provides.
+
+    A drawn cell's extraction lists every cmim unit and MOS finger group of a parallel array as
+    its own instance, which doubles a whole-circuit deck's time a Newton iteration, so equal
+    parallel instances are folded into one with m. The whole-circuit decks run at corners
+    without mismatch, where the fold is exact.
+    """
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+    cells, _, _ = cell_netlist.merge_parallel_units(cells)
     return header, cells
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cell_netlist import MOS_MODELS, CellNetlist, element_nodes, parse_subckts, read_subckts  # noqa: F401
+from cell_netlist import (MOS_MODELS, CellNetlist, element_nodes, merge_parallel_units,  # noqa: F401
+                          parse_subckts, read_subckts)
 from ngspice_run import SimulationError  # noqa: F401, the benches catch it as rb.SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,10 @@ Q_BITS = 4
 SEARCH_VDD = 1.2
 
 OPTIONS = ".option reltol=1e-4 method=gear itl1=400 gminsteps=20"
+# KLU factors a drawn cell's matrix, whose wiring capacitors fill in under the default solver,
+# about 30 times faster in a transient. Its AC analysis stops with "out of memory" here and it
+# breaks .noise, so only transient decks take it.
+KLU = ".option klu"
 
 
 def log(message):
@@ -60,6 +65,17 @@ def environment():
                            (ROOT / "design/res2.spice").read_text())
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     return Path(header), Path(netlist), folder, vdd
+
+
+def folded(netlist, folder):
+    """A copy of the netlist with equal parallel instances folded, for runs without mismatch."""
+    text, before, after = merge_parallel_units(Path(netlist).read_text())
+    if after == before:
+        return Path(netlist)
+    log(f"{netlist}: {before} elements, {after} after folding parallel instances")
+    copy = Path(folder).resolve() / "cells_folded.spice"
+    copy.write_text(text)
+    return copy
 
 
 def bit_sources(prefix, pins, value, supply):

@@ -1,5 +1,4 @@
 import re
-import subprocess
 
 import pytest
 
@@ -8,16 +7,6 @@ import resbench as rb
 from conftest import ROOT
 
 SCHEMATIC = ROOT / "design/res1.spice"
-EXTRACTED = ROOT / "build/extracted/res1.spice"
-
-
-@pytest.fixture(scope="module")
-def extracted_text():
-    # res1's drawing comes from `make all`; without it the extraction fails, and so does the test
-    run = subprocess.run(["signoff", "extract", "signoff/res1.toml", "res1"], cwd=ROOT,
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return EXTRACTED.read_text()
 
 
 @pytest.fixture(scope="module")
