@@ -2,10 +2,9 @@
 """Loop gains of each resonator's OTA in place at its trimmed codes: differential and CMFB loops, Vds margins.
 
 Both loops are broken with Middlebrook's double injection, so the loading on either side of
-the break stays as in the circuit. The differential loop is broken at the OTA's input gates, the
-common-mode loop between the CMFB sense node and its input gate. The
-bench works on a flat copy of each cell, schematic or extraction, with the break nodes brought
-out as ports.
+the break stays as in the circuit. The differential loop is broken at the OTA's input gates,
+the common-mode loop between the CMFB sense node and its input gate. The bench works on a
+flat copy of each cell, schematic or extraction, with the break nodes brought out as ports.
 """
 
 import re
@@ -31,8 +30,7 @@ SENSE_NET = "xota_cms"
 def reference_devices(cell):
     """The OTA's amplifying devices in the cell's own schematic. Power-down and reset switches
     are driven from control nets and are not in saturation."""
-    reference = rb.CellNetlist.read(rb.DESIGN / f"{cell}.spice", cell)
-    return [device for device in reference.devices if device.path.startswith("xota.")
+    return [device for device in rb.reference(cell).devices if device.path.startswith("xota.")
             and device.model in rb.MOS_MODELS and device.nodes[1] not in CONTROL_NETS]
 
 
@@ -163,11 +161,7 @@ def vds_margin(header, netlist, folder, cell, code, qcode, supply):
     lines = [f"{cell} operating point", f".include {header}", f".include {netlist}"]
     lines += rb.fixture(cell, code, qcode, supply, drive=False, cells=cells)
     lines += [rb.OPTIONS, ".control", "set num_threads=1", "op"]
-    parts = {}
-    for device in reference_devices(cell):
-        parts[device.path] = cells.counterparts(device)
-        if not parts[device.path]:
-            raise rb.SimulationError(f"{cell}: {device.path} has no counterpart in the netlist")
+    parts = {device.path: rb.parts_of(cells, device) for device in reference_devices(cell)}
     for found in parts.values():
         lines += [f"print {part.probe('xdut.', 'vds')} {part.probe('xdut.', 'vdss')}" for part in found]
     lines += ["rusage all", ".endc", ".end"]

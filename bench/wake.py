@@ -53,15 +53,14 @@ def probe(node, prefix):
 def current_parts(cells):
     """Each bias device's parts in the simulated netlist, as paths under the core, found by
     their terminals: a drawn device may be many fingers, whose currents add."""
-    found = {}
+    found, simulated, references = {}, {}, {}
     for name, (cell, path) in BIAS_DEVICES.items():
-        reference = rb.CellNetlist.read(rb.DESIGN / f"{cell}.spice", cell)
-        device = next((device for device in reference.devices if device.path == path), None)
+        if cell not in simulated:
+            simulated[cell], references[cell] = rb.CellNetlist(cells, cell), rb.reference(cell)
+        device = next((device for device in references[cell].devices if device.path == path), None)
         if device is None:
             raise ngspice_run.SimulationError(f"{cell} has no device {path}")
-        parts = rb.CellNetlist(cells, cell).counterparts(device)
-        if not parts:
-            raise ngspice_run.SimulationError(f"{cell}: {path} has no counterpart in the netlist")
+        parts = rb.parts_of(simulated[cell], device)
         found[name] = [f"x{cell}.{part.path}.n{part.model}" for part in parts]
     return found
 

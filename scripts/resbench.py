@@ -67,6 +67,20 @@ def environment():
     return Path(header), Path(netlist), folder, vdd
 
 
+def reference(cell):
+    """The cell's own schematic, read flat, whose device paths name what a bench looks for."""
+    return CellNetlist.read(DESIGN / f"{cell}.spice", cell)
+
+
+def parts_of(cells, device):
+    """The devices of a simulated cell that stand for one device of its schematic: itself, or
+    every finger of it in an extraction."""
+    parts = cells.counterparts(device)
+    if not parts:
+        raise SimulationError(f"{cells.cell}: {device.path} has no counterpart in the netlist")
+    return parts
+
+
 def folded(netlist, folder):
     """A copy of the netlist with equal parallel instances folded, for runs without mismatch."""
     text, before, after = merge_parallel_units(Path(netlist).read_text())
