@@ -10,7 +10,7 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.
 	$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 CONFIGS = $(filter-out %.limits.toml signoff/benches_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup all seq seq-sim flow mapping tables layout test signoff pilot im3-extracted clean
+.PHONY: setup all seq seq-sim flow mapping tables layout test signoff pilot clean
 
 all: seq mapping tables layout
 
@@ -68,13 +68,6 @@ signoff: all
 # 16-clock pilot of the whole-circuit deck, for its CPU time
 pilot: all
 	signoff sim signoff/globand.toml pilot --corner tt
-
-# IM3 of the drawn first resonator's extraction at every corner, side by side
-RES1_CORNERS = tt,ss_cold,ss_hot,ff_hot
-IM3_JOBS ?= 4
-
-im3-extracted: layout
-	signoff sim signoff/res1.toml im3 --corner $(RES1_CORNERS) --out build/im3_extracted -j $(IM3_JOBS)
 
 clean:
 	rm -rf build

@@ -111,20 +111,13 @@ def main():
         raise rb.SimulationError(f"tones of {2 * tones[0] * 1e3:.1f} and {2 * tones[1] * 1e3:.1f} mVpp, "
                                  f"where {OUTPUT_VPP * 1e3:g} mVpp was set (res1 draws {idd * 1e6:.0f} uA)")
     im3 = 20 * np.log10(max(products) / min(tones))
-    # res1's own configuration gives only res1, so its idle current stands in for res2's
-    if "res2" in rb.parse_subckts(Path(netlist).read_text()):
-        idle_name = "res2_idd_ua"
-        idle_idd, seconds = idle_current(header, netlist, folder, "res2", 256, 8, vdd)
-    else:
-        rb.log("res2 is not in the netlist: idle current of res1 alone, at its searched code")
-        idle_name = "res1_idle_idd_ua"
-        idle_idd, seconds = idle_current(header, netlist, folder, "res1", code, Q_CODE, vdd)
+    idle_idd, seconds = idle_current(header, netlist, folder, "res2", 256, 8, vdd)
     cpu += seconds
     rb.log(f"ngspice time {cpu:.1f} s")
     print(f"im3_dbc = {im3:.2f}")
     print(f"res1_tone_mvpp = {2 * min(tones) * 1e3:.1f}")
     print(f"res1_idd_ua = {idd * 1e6:.1f}")
-    print(f"{idle_name} = {idle_idd * 1e6:.1f}")
+    print(f"res2_idd_ua = {idle_idd * 1e6:.1f}")
 
 
 if __name__ == "__main__":

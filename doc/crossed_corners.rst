@@ -5,29 +5,9 @@ The four sign-off corners tie the slow process to the low supply and the fast pr
 high supply, and move the passives with the process. The specification allows any supply
 from 1.08 to 1.32 V, any temperature from -40 to 85 C and either passive corner, so we ran
 each block's shortest bench once at eight other combinations. These runs are not part of CI.
-They use a private configuration, ``build/crossed/globand.toml``, which is
-``signoff/globand.toml`` with its limits file swapped for a copy that adds the corners below.
-Every run was
-
-.. code-block:: sh
-
-   signoff sim build/crossed/globand.toml BENCH --corner CORNER --out build/crossed/BENCH_CORNER -j 1
-
-The ``trim`` rows were run again on 2026-12-21 on the final schematics of the first
-resonator's redraw, in which the centre trims of both resonators are built from large cmim
-plates, the trim midpoints are held by PMOS pseudo-resistors and Rx is 1.5% longer
-(``design/res1.spice`` md5 786a9a91, ``design/res2.spice`` md5 10628b2d). The configuration
-``build/crossed2/globand.toml`` reads the working schematics and benches, and each run was
-``signoff sim build/crossed2/globand.toml trim --corner CORNER --out build/crossed2/trim_CORNER
--j 1`` between 13:27 and 15:09 UTC, at most two at a time.
-
-Every other row is from 2026-12-20 and was not run again. Those runs had at most two
-simulations at a time, on the schematics of that day, in which both resonators have the OTA
-with the folded first stage and PMOS output drivers (``design/res1.spice`` md5 39f50ca5,
-``design/res2.spice`` md5 30e5ebb6, every other block as in commit 6fc4835). They took place
-between 22:18 and 23:52 UTC with the bench scripts of that working tree, in which
-``scripts/stability.py`` already differed from the commit. A row's limit holds at these
-corners as at the locked ones.
+Each set of runs uses a private configuration, a copy of ``signoff/globand.toml`` whose
+limits file is swapped for a copy that adds the corners below, and ``signoff sim`` forces every
+row of a bench to the corner given. A row's limit holds at these corners as at the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -81,13 +61,66 @@ corners as at the locked ones.
 Results
 -------
 
+Runs of 2026-12-23
+~~~~~~~~~~~~~~~~~~
+
+Every figure in the results table is from these runs. They were made on commit bf1959f and
+read its bench scripts, configurations and netlists unchanged. The configuration
+``build/crossed3/globand.toml`` is ``signoff/globand.toml`` with its limits file swapped for
+``build/crossed3/globand.limits.toml``, and it includes the repository's ``benches_*.toml``
+files. Each run was
+
+.. code-block:: sh
+
+   signoff sim build/crossed3/globand.toml BENCH --corner CORNER --out build/crossed3/BENCH_CORNER -j 1
+
+for ``cmp``, ``stability``, ``startup``, ``trim`` and ``pdown`` and for the decks without rows
+(``rfdac``, ``eldac``, ``bias`` and ``seq_cells``), once at each of the eight crossings. The 72
+runs took place between 13:22 and 14:00 UTC, at most three at a time, and every one of them
+ended without an error.
+
+The first resonator was simulated as its extracted layout (``build/layout/res1.gds`` md5
+c50989b7, capacitances only, flat), as ``signoff/globand.toml`` now asks of every bench. The
+second resonator and every other block were simulated as schematic (``design/res2.spice`` md5
+c3c5d8f5). In these netlists Rx is 0.8% longer in the first resonator and 1.1% longer in the
+second than on the plate schematic of 2026-12-21. Since the earlier runs, ``stability`` breaks
+the differential loop at the OTA's input gates on a flat copy of each cell, several benches fold
+equal parallel instances, and the resonator transients use KLU.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The first runs were made on 2026-12-20 between 22:18 and 23:52 UTC, with at most two
+simulations at a time. Each was
+
+.. code-block:: sh
+
+   signoff sim build/crossed/globand.toml BENCH --corner CORNER --out build/crossed/BENCH_CORNER -j 1
+
+on the schematics of that day, in which both resonators have the OTA with the folded first
+stage and PMOS output drivers (``design/res1.spice`` md5 39f50ca5, ``design/res2.spice`` md5
+30e5ebb6, every other block as in commit 6fc4835). They used the bench scripts of that working
+tree, in which ``scripts/stability.py`` already differed from the commit.
+
+The ``trim`` bench was run again on 2026-12-21 on the final schematics of the first
+resonator's redraw, in which the centre trims of both resonators are built from large cmim
+plates, the trim midpoints are held by PMOS pseudo-resistors and Rx is 1.5% longer
+(``design/res1.spice`` md5 786a9a91, ``design/res2.spice`` md5 10628b2d). The configuration
+``build/crossed2/globand.toml`` reads the working schematics and benches, and each run was
+``signoff sim build/crossed2/globand.toml trim --corner CORNER --out build/crossed2/trim_CORNER
+-j 1`` between 13:27 and 15:09 UTC, at most two at a time.
+
+The figures of these earlier runs are no longer in the results table. Where the text below
+quotes them, it names their date.
+
+Figures
+~~~~~~~
+
 Pairs of figures are the first and second resonator. A figure in bold misses its row. The
 ``trim`` bench searches the codes at 1.2 V and gives the centre and Q at the corner's supply,
-and its range is the centre at codes 0 and 511 at 1.2 V. The ``trim`` rows are from the plate
-schematic of 2026-12-21, and the rows of every other bench from the earlier schematic of
-2026-12-20.
-The ``rfdac``, ``eldac``, ``bias`` and ``seq_cells`` decks have no row, and the limit given for
-the ``bias`` wake-up and READY is the specification's.
+and its range is the centre at codes 0 and 511 at 1.2 V. Every row is from the runs of
+2026-12-23. The ``rfdac``, ``eldac``, ``bias`` and ``seq_cells`` decks have no row, and the
+limit given for the ``bias`` wake-up and READY is the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +137,7 @@ the ``bias`` wake-up and READY is the specification's.
      - ss_cold_bcs
      - ss_hot_bcs
      - ff_hot_wcs
-   * - ``cmp`` (2026-12-20)
+   * - ``cmp`` (2026-12-23)
      - Decision valid after the edge (ns)
      - at most 20
      - 1.55
@@ -126,28 +159,28 @@ the ``bias`` wake-up and READY is the specification's.
      - 1
      - 1
      - 1
-   * - ``stability`` (2026-12-20)
+   * - ``stability`` (2026-12-23)
      - Differential phase margin, res1 and res2 (deg)
      - at least 45
-     - 65.6, 60.1
-     - 57.5, 51.3
-     - 63.9, 58.8
-     - 68.2, 63.5
-     - 62.2, 56.9
-     - 58.3, 52.4
-     - 65.2, 60.0
-     - 70.2, 65.6
+     - 60.6, 56.6
+     - 52.5, 48.6
+     - 57.5, 54.9
+     - 62.6, 60.0
+     - 56.9, 53.3
+     - 52.7, 48.8
+     - 60.3, 56.6
+     - 65.4, 62.8
    * -
      - Common-mode phase margin, res1 and res2 (deg)
      - at least 45
-     - 56.4, 52.9
-     - 60.7, 57.7
-     - 66.3, 64.1
-     - 63.9, 61.4
-     - 59.0, 55.9
-     - 59.0, 55.9
-     - 56.2, 52.8
-     - 62.7, 60.1
+     - 47.2, 48.5
+     - 52.2, 52.8
+     - 59.1, 60.3
+     - 56.5, 58.0
+     - 49.7, 50.8
+     - 49.7, 51.0
+     - 46.4, 48.0
+     - 55.4, 56.7
    * -
      - VCM buffer phase margin (deg)
      - at least 45
@@ -162,125 +195,125 @@ the ``bias`` wake-up and READY is the specification's.
    * -
      - Smallest Vds - Vdsat, res1 and res2 (V)
      - at least 0
-     - 0.053, 0.054
+     - 0.054, 0.054
      - 0.116, 0.116
      - 0.151, 0.152
      - 0.123, 0.123
      - 0.078, 0.079
-     - 0.062, 0.061
-     - 0.034, 0.034
+     - 0.058, 0.057
+     - 0.037, 0.037
      - 0.107, 0.107
-   * - ``startup`` (2026-12-20)
+   * - ``startup`` (2026-12-23)
      - OTA back from both outputs at VDD, res1 and res2 (us)
      - at most 2
-     - 0.49, 0.34
-     - 0.62, 0.42
-     - 0.87, 0.63
-     - 0.78, 0.57
-     - 0.56, 0.38
-     - 0.66, 0.46
-     - 0.52, 0.36
-     - 0.69, 0.52
-   * - ``trim`` (2026-12-21)
+     - 0.43, 0.32
+     - 0.54, 0.38
+     - 0.80, 0.60
+     - 0.69, 0.54
+     - 0.49, 0.35
+     - 0.58, 0.41
+     - 0.46, 0.33
+     - 0.59, 0.48
+   * - ``trim`` (2026-12-23)
      - Centre error after trim, res1 and res2 (%)
      - at most 0.3
-     - 0.128, 0.095
-     - 0.046, 0.066
-     - 0.052, 0.015
-     - 0.016, 0.036
-     - 0.028, 0.005
-     - 0.161, 0.127
-     - 0.139, 0.097
-     - 0.027, 0.071
+     - 0.113, 0.134
+     - 0.069, 0.071
+     - 0.117, 0.094
+     - 0.018, 0.034
+     - 0.031, 0.009
+     - 0.090, 0.105
+     - 0.108, 0.134
+     - 0.067, 0.021
    * -
      - Centre code found, res1 and res2 (0 to 511)
      - 10 to 501
-     - 443, 460
-     - 470, 485
-     - 54, 66
-     - 43, 55
-     - 457, 473
-     - 470, 485
-     - 444, 460
-     - 33, 45
+     - 444, 472
+     - 469, 495
+     - 51, 72
+     - 41, 63
+     - 456, 484
+     - 469, 494
+     - 443, 472
+     - 31, 54
    * -
      - Range at 1.2 V, codes 0 and 511 against 6 MHz, res1 (%)
      -
-     - +45.6, -4.6
-     - +48.9, -3.0
-     - +5.9, -31.9
-     - +4.6, -32.4
-     - +47.2, -3.7
-     - +49.2, -2.9
-     - +45.6, -4.5
-     - +3.5, -33.1
+     - +45.0, -4.5
+     - +48.3, -2.8
+     - +5.5, -31.8
+     - +4.4, -32.3
+     - +46.6, -3.7
+     - +48.4, -2.8
+     - +44.9, -4.5
+     - +3.3, -32.9
    * -
      - Range at 1.2 V, codes 0 and 511 against 6 MHz, res2 (%)
      -
-     - +47.7, -3.5
-     - +51.1, -1.9
-     - +7.1, -31.1
-     - +6.0, -31.7
-     - +49.3, -2.7
-     - +51.1, -1.8
-     - +47.5, -3.5
-     - +4.9, -32.3
+     - +49.1, -2.7
+     - +52.2, -1.2
+     - +7.9, -30.7
+     - +6.9, -31.3
+     - +50.5, -2.0
+     - +52.3, -1.2
+     - +48.9, -2.7
+     - +5.8, -31.8
    * -
      - Q code found, res1 and res2 (0 to 15)
      - 2 to 13
+     - 6, 6
+     - 12, 13
      - 8, 8
-     - **15**, 12
-     - 10, 11
-     - 7, 7
-     - 11, 11
-     - **14**, **15**
-     - 8, 9
      - 5, 5
+     - 8, 10
+     - 12, 13
+     - 6, 7
+     - 3, 3
    * -
      - Q codes left at the nearer end, res1 and res2
      - at least 2
+     - 6, 6
+     - 3, 2
      - 7, 7
-     - **0**, 3
-     - 5, 4
-     - 7, 7
-     - 4, 4
-     - **1**, **0**
-     - 7, 6
      - 5, 5
+     - 7, 5
+     - 3, 2
+     - 6, 7
+     - 3, 3
    * -
      - Q at the crossing's supply, res1 and res2
      -
-     - 205, 275
-     - 3477, -50
-     - -331, 2686
-     - 3076, -1738
-     - 4336, -375
-     - 502, 255
-     - 770, 153
-     - 814, 614
+     - 319, 331
+     - -2181, -334
+     - -815, -242
+     - 2139, -592
+     - -360, 376
+     - 336, 201
+     - 285, 169
+     - -5612, -994
    * -
      - Largest step back at a carry, res1 and res2 (LSB)
      -
-     - 0.59, 0.57
+     - 0.00, 0.58
      - 0.00, 0.00
      - 0.00, 0.00
      - 0.00, 0.00
      - 0.00, 0.00
      - 0.00, 0.00
      - 0.00, 0.00
-     - 0.45, 0.41
+     - 0.00, 0.42
    * -
      - Centre shift from 1.2 V, res1 and res2 (%)
      -
-     - -0.150, -0.087
-     - 0.078, 0.064
-     - 0.071, 0.063
+     - -0.096, -0.149
+     - 0.070, 0.064
+     - 0.068, 0.061
      - 0.000, 0.000
      - 0.000, 0.000
-     - -0.129, -0.117
-     - -0.113, -0.096
-     - 0.060, 0.053
-   * - ``rfdac`` (2026-12-20)
+     - -0.110, -0.115
+     - -0.107, -0.095
+     - 0.058, 0.050
+   * - ``rfdac`` (2026-12-23)
      - Pulse amplitude against 0.2 V/R, M1 path
      -
      - 1.098
@@ -302,7 +335,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.80
      - 0.78
      - 0.36
-   * - ``eldac`` (2026-12-20)
+   * - ``eldac`` (2026-12-23)
      - Direct-path step (mV)
      -
      - -25.0
@@ -324,7 +357,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.80
      - 0.78
      - 0.94
-   * - ``bias`` (2026-12-20)
+   * - ``bias`` (2026-12-23)
      - VCM (V)
      -
      - 0.271
@@ -357,7 +390,7 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.00, 0.00
      - 0.00, 0.00
      - 0.00, 0.00
-   * - ``seq_cells`` (2026-12-20)
+   * - ``seq_cells`` (2026-12-23)
      - RST_N and READY at clock edge
      - READY at 24
      - 17, 24
@@ -379,34 +412,47 @@ the ``bias`` wake-up and READY is the specification's.
      - 0.31
      - 0.31
      - 0.72
-   * - ``pdown`` (2026-12-20)
+   * - ``pdown`` (2026-12-23)
      - Supply current powered down, IBIAS off (uA)
      - at most 5
-     - 3.08
-     - 1.73
-     - 2.24
-     - 2.32
-     - 1.74
-     - 1.40
-     - 1.73
-     - 4.23
+     - 1.90
+     - 0.74
+     - 0.79
+     - 0.70
+     - 0.69
+     - 0.64
+     - 0.65
+     - 2.21
 
-On the earlier schematic, every row of the benches other than ``trim`` that these runs carry
-held at every crossing, and the two Q trim margins missed (see below). The OTAs come back from both outputs at VDD within 0.66 us at the three
-1.08 V crossings, the smallest phase margin is 51.3 deg (second resonator, differential loop, ff_cold) and the smallest Vds - Vdsat is
-34 mV (ss_hot_bcs). READY rises on the 24th clock edge after enable at every crossing. The
-powered-down current is highest at ff_hot_wcs, 4.23 uA (3.51 uA analog and 0.72 uA logic),
-which leaves 0.77 uA to the limit. The wcs passives add 0.58 uA of analog current against
-bcs at tt (tt_wcs against tt_bcs), and we did not look for where it flows.
+Every row held at every crossing. The smallest phase margin is 46.4 deg (first resonator,
+common-mode loop, ss_hot_bcs), and the smallest of the differential loops is 48.6 deg (second
+resonator, ff_cold). The smallest Vds - Vdsat is 37 mV (ss_hot_bcs). The OTAs come back from both
+outputs at VDD within 0.80 us at every crossing and within 0.58 us at the three 1.08 V
+crossings. READY rises on the 24th clock edge after enable at every crossing. The powered-down
+current is highest at ff_hot_wcs, 2.21 uA (1.49 uA analog and 0.72 uA logic), which leaves
+2.79 uA to the limit.
+
+Against the runs of 2026-12-20, every phase margin of the resonators is lower. The first
+resonator lost 4.8 to 6.4 deg in the differential loop and 7.2 to 9.8 deg in the common-mode
+loop, and the second 2.7 to 3.9 and 3.4 to 5.1 deg. The smallest margin was then 51.3 deg
+(second resonator, differential loop, ff_cold). Between the two runs the OTA, the trim plates,
+Rx, the first resonator's netlist (now its extraction) and the ``stability`` bench all changed,
+and we did not separate their shares. The powered-down current was 4.23 uA at ff_hot_wcs on
+2026-12-20 (3.51 uA analog), and the wcs passives then added 0.58 uA of analog current against
+bcs at tt. They now add 0.01 uA (0.34 against 0.33 uA), and the analog current is 0.33 to
+0.41 uA at every crossing but the two hot ff ones (1.33 uA at ff_hot_lowv and 1.49 uA at
+ff_hot_wcs). We did not look for which change took the current away.
 
 The comparator deck contains no resistor or capacitor of the kit, so tt_wcs and tt_bcs give
 the same figures. Its values at ff_hot_lowv and ss_cold_highv repeat the 1.553 and 1.384 ns
-of the earlier runs while designing.
+of the earlier runs while designing. The ``cmp``, ``rfdac``, ``eldac``, ``bias`` and
+``seq_cells`` figures of 2026-12-23 repeat those of 2026-12-20 to the digits shown, and these
+blocks and their decks have not changed since commit 6fc4835.
 
-The ``loop``, ``wake`` and ``im3`` benches were not run, because each takes 11 to 78
-CPU-minutes a corner, and neither was ``pilot``, which has no row. The rows on SNDR, tone
-gain, rail margin, the in-loop centres and Q, IM3 and the wake-up common mode and bias are
-therefore not checked at these corners. The logic's ``seq`` and ``flow`` benches have no
+The ``loop``, ``wake`` and ``im3`` benches were not run in either set of runs, because each
+takes 11 to 78 CPU-minutes a corner, and neither was ``pilot``, which has no row. The rows on
+SNDR, tone gain, rail margin, the in-loop centres and Q, IM3 and the wake-up common mode and
+bias are therefore not checked at these corners. The logic's ``seq`` and ``flow`` benches have no
 corner and were not run, nor was the ``seq_cosim`` deck.
 
 Q trim runs out when cold with bcs passives
@@ -421,7 +467,7 @@ and ss_cold_bcs to miss them as well, but the loop was not run there.
 
 The Q code adds damping, about 0.004 in 1/Q a code. We take the code of zero damping from
 1/Q at codes 4 and 12 at the searched centre code, as the search's first guess does. Over
-these runs and two runs of ``trim`` at locked corners for reference
+the runs of 2026-12-20 and two runs of ``trim`` at locked corners for reference
 (``build/crossed/diag/trim_tt`` and ``trim_ss_hot``), it spreads from 4.3 to 19.2:
 
 .. list-table::
@@ -541,22 +587,26 @@ The other crossings were not run again on these netlists.
 Trim on the plate schematic
 ---------------------------
 
-The centre trim reaches 6 MHz at every crossing, with a centre error of at most 0.161%
-(first resonator, ss_cold_bcs). The passive corner decides where in the range the code
-falls. With wcs passives 6 MHz lies 3.5 to 7.1% under the top of the range (code 0), and the
-codes found are 33 to 66. With bcs passives it lies 1.8 to 4.6% over the bottom (code 511),
-and the codes found are 443 to 485, so the second resonator at ff_cold and ss_cold_bcs keeps
-16 codes.
+On the plate schematic of 2026-12-21, the centre trim reached 6 MHz at every crossing, with a
+centre error of at most 0.161% (first resonator, ss_cold_bcs). It does so again in the runs of
+2026-12-23, with at most 0.134% (second resonator, ss_hot_bcs), and the rest of this paragraph
+gives the figures of those runs. The passive corner decides where in the range the code falls.
+With wcs passives 6 MHz lies 3.3 to 7.9% under the top of the range (code 0), and the codes
+found are 31 to 72. With bcs passives it lies 1.2 to 4.5% over the bottom (code 511), and the
+codes found are 443 to 495, so the second resonator keeps 16 codes at ff_cold and 17 at
+ss_cold_bcs.
 
-On that schematic the Q trim did not hold at the two cold crossings with bcs passives. The
-drawn floor plan's wire loads had raised the Q code found by about four codes, and the first
-1.5% longer Rx took about 2.3 codes back, so the first resonator's search ended at code 15 at
-ff_cold and both searches at 14 and 15 at ss_cold_bcs. With the whole circuit at ff_cold this
-left the second resonator undamped inside the loop (design failures, "Loop ran away at ff with
-bcs passives at -40 C"). Rx is now a further 0.8% longer in the first resonator and 1.1% in
-the second, which centres the spread of the zero-damping code in the trim. The ``trim`` bench
-on those schematics (private configuration ``build/diag19/crossed.toml``, runs
-``build/diag19/crossed_trim2``, 2026-12-23) finds these codes:
+On the plate schematic of 2026-12-21 the Q trim did not hold at the two cold crossings with
+bcs passives. The drawn floor plan's wire loads had raised the Q code found by about four
+codes, and the first 1.5% longer Rx took about 2.3 codes back, so the first resonator's search
+ended at code 15 at ff_cold and both searches at 14 and 15 at ss_cold_bcs. With the whole
+circuit at ff_cold this left the second resonator undamped inside the loop (design failures,
+"Loop ran away at ff with bcs passives at -40 C"). Rx is now a further 0.8% longer in the first
+resonator and 1.1% in the second, which centres the spread of the zero-damping code in the
+trim. The ``trim`` bench
+on those schematics, with the first resonator's estimated wire loads (private configuration
+``build/diag19/crossed.toml``, runs ``build/diag19/crossed_trim2``, 2026-12-23), finds these
+codes:
 
 .. list-table::
    :header-rows: 1
@@ -584,12 +634,22 @@ on those schematics (private configuration ``build/diag19/crossed.toml``, runs
 
 Every one keeps two codes or more at each end. Of the other crossings, tt_wcs and ss_hot_bcs
 fall between these in the survey of zero-damping codes in the fixture (design failures), and
-ff_hot_lowv and ss_cold_highv were not run on these schematics.
+ff_hot_lowv and ss_cold_highv were not run in that survey.
 
-Earlier runs of that day show the same. On the schematic of 12:43 with NMOS diodes on the
+Earlier runs of 2026-12-21 show the same. On the schematic of 12:43 with NMOS diodes on the
 midpoints and the first Rx (``build/crossed/trim_*``), the search at ff_cold and tt_bcs
 stopped on a resonator that was still undamped, and at ss_cold_bcs the bench stopped when
 ngspice's fallback transient for the operating point failed.
+
+The runs of 2026-12-23 in the results table cover all eight crossings with the first
+resonator extracted. Every search there keeps two codes or more at each end, with Q codes from
+3 to 13, and the second resonator at ff_cold and ss_cold_bcs sits on the two-code margin (code
+13). The second resonator's codes and Q repeat those of ``build/diag19/crossed_trim2`` exactly.
+The first resonator's extraction puts its centre code 7 or 8 lower and its Q code 1 or 2 lower
+than its schematic with estimated wire loads did in those runs (469 and 12 at ff_cold and
+ss_cold_bcs, 456 and 8 at tt_bcs, 31 and 3 at ff_hot_wcs). In the fixture at 1.08 V the second
+resonator's Q is 201 at ss_cold_bcs and 169 at ss_hot_bcs, against the abs(Q) of 200 that the
+in-loop rows ask. The ``loop`` bench, which judges those rows, was not run at the crossings.
 
 Figures that follow rppd
 ------------------------
@@ -599,5 +659,5 @@ across an rppd resistor, so they move by 9 to 12% with the resistor corner (VCM 
 to 0.334 V, the step from -24.3 to -30.5 mV). None of them has a row. The locked corners
 already carry both passive corners (wcs at ss_cold and ss_hot, bcs at ff_hot), so whether
 the spread of the direct-path step matters is a question for the ``loop`` bench there, and
-is not new at the crossings. The lowest saturation margin, 34 mV at ss_hot_bcs, comes with
-one of the lowest VCMs (0.267 V).
+is not new at the crossings. The lowest saturation margin, 37 mV at ss_hot_bcs in the runs of
+2026-12-23 (34 mV on 2026-12-20), comes with one of the lowest VCMs (0.267 V).

@@ -616,3 +616,39 @@ the four locked corners every row that held before still holds, and inloop_q_res
 missed at ss_cold (185), now holds there (1,738). IM3 of the first resonator on the schematic
 moved from -65.3, -61.6, -58.4 and -54.4 dBc to -66.6, -62.6, -59.2 and -55.5 dBc at tt,
 ss_cold, ss_hot and ff_hot.
+
+Benches ran two to five times slower on the drawn first resonator
+------------------------------------------------------------------
+
+With res1's layout key in ``signoff/globand.toml`` every bench simulates its extraction, in
+which each finger of a multi-finger device and each cmim unit of a plate array is an
+instance of its own (611 MOS and 384 cmim against 150 and 64 in the schematic). Measured at
+tt before the key went in (private configuration ``build/diag14/globand_ext.toml``):
+
+=================================  ============  ===================  ================
+Run                                Schematic     Extraction           Extraction,
+                                                                      folded
+=================================  ============  ===================  ================
+16-clock pilot of the loop deck    78.7 s        153.1 s              81.5 s
+``startup``, res1 deck             27.4 s        268.9 s              152.7 s
+=================================  ============  ===================  ================
+
+(runs ``build/diag14/pilot_sch``, ``pilot_ext``, ``pilot_ext_fold``, ``startup_sch``,
+``startup_ext`` and ``startup_ext2``, ngspice's analysis time.) The pilot's time went into
+device loads, which doubled with the device count (65.8 s against 125.7 s), so the
+whole-circuit decks now take the cells' netlist with equal parallel instances folded into one
+with m, as the trim search already did. That is exact at a corner, where there is no
+mismatch. The folded pilot takes as long as the schematic one.
+
+The decks of res1 alone stayed slow after folding. In the folded ``startup`` deck 108 of the
+153 s went into factoring the matrix, which the extraction's 2,400 wiring capacitors fill in
+under ngspice's default sparse solver (24,375 fill-ins for 1,755 equations). KLU factors it
+in 3.6 s, and the run takes 32.7 s with the same recovery time to the nanosecond. The IM3
+bench's two-tone transient of 160 us on the extraction had not finished after 30 minutes
+with the sparse solver (``build/diag14/im3_tt``) and takes 14.8 minutes with KLU
+(``twotone_klu`` in the same folder). KLU stopped every AC run of the trim search with
+"doAnalyses: out of memory" (``build/diag14/trim_klu``), and it is known to break .noise, so
+only the transient decks of ``startup``, ``im3`` and ``wake`` take it. It saves 13% in the
+wake deck (271 against 312 s, ``build/diag14/wake_ext``). In the loop deck, where
+device loads dominate, it saved nothing (the folded pilot took 89.7 s with KLU, with other
+runs beside it).

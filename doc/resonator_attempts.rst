@@ -406,7 +406,8 @@ The IM3 bench started the trim midpoints at VDD (off) and VSS (on), the levels o
 pseudo-resistors, after the PMOS ones had replaced them (design failures). Started at their
 DC levels, the first resonator reads as below: on the plate schematic with the estimated
 wire loads (``signoff sim signoff/globand.toml im3`` at the four corners, run me/im3_ic), and
-on the extraction of the drawn first resonator (``make im3-extracted``, run
+on the extraction of the drawn first resonator (``make im3-extracted``, a target that ran
+``signoff sim signoff/res1.toml im3`` at the four corners and has since been removed, run
 build/im3_extracted, 36 to 40 CPU-minutes a corner at the lowest priority beside other runs).
 
 =======  ===================  ===================  ===================

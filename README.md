@@ -165,13 +165,6 @@ Tests, after `make all`, because one of them extracts the drawn first resonator 
 python3 -m pytest -q tests
 ```
 
-IM3 of the drawn first resonator on its extraction, at the four corners side by side
-(about an hour on four cores, not part of CI):
-
-```
-make im3-extracted
-```
-
 The project needs `signoff`, the sign-off command installed on the design machines (read
 `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
 SIGNOFF OPEN has every failing item listed in `signoff/pending`, with its reason. The
@@ -212,6 +205,6 @@ rail-margin row.
 | scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, the ngspice runner, the resonator fixture, the netlist reader for schematics and flat extractions, the in-place trim search, the in-loop resonator fit |
 | layout/ | the gdstk script that draws the first resonator, its wiring summary and its Makefile (`make layout`, part of `make all`) |
 | flow/ | OpenROAD configuration of the sequencer and its run script |
-| signoff/ | `globand.toml` (the macro on its schematics), `res1.toml` (the drawn first resonator), the copied limits, the bench lists and `pending` |
+| signoff/ | `globand.toml` (the macro, with the first resonator's extraction and every other block's schematic), `res1.toml` (the drawn first resonator alone), the copied limits, the bench lists and `pending` |
 | tests/ | pytest, with `cases/`, `fixtures/` and `faults/` |
 | doc/ | resonator plan, first resonator layout, design review, design failures, resonator attempts, crossed corners, plots |
