@@ -648,7 +648,7 @@ bench's two-tone transient of 160 us on the extraction had not finished after 30
 with the sparse solver (``build/diag14/im3_tt``) and takes 14.8 minutes with KLU
 (``twotone_klu`` in the same folder). KLU stopped every AC run of the trim search with
 "doAnalyses: out of memory" (``build/diag14/trim_klu``), and it is known to break .noise, so
-only the transient decks of ``startup``, ``im3`` and ``wake`` take it. It saves 13% in the
-wake deck (271 against 312 s, ``build/diag14/wake_ext``). In the loop deck, where
-device loads dominate, it saved nothing (the folded pilot took 89.7 s with KLU, with other
-runs beside it).
+only the transient decks of ``startup``, ``im3``, ``wake`` and ``loop`` take it. It saves 13%
+in the wake deck (271 against 312 s, ``build/diag14/wake_ext``) and 9% in the loop deck, where
+device loads dominate (16-clock pilot at ss_cold on the folded extraction, 94.6 against
+104.4 s, both run side by side, ``build/diag14/pilot_ss_ext``).
