@@ -433,9 +433,13 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
        and a 16-clock pilot measured before the key goes in.
      - ``trim`` bench's search CPU time on the extraction; pilot on extraction against
        schematic
-     - fixed in part. The search on the extraction takes 39 to 66 CPU-seconds a corner, with
-       parallel cmim plates and identical parallel MOS folded (run me/res1_run). The pilot
-       and the other benches' times on the extraction belong to the next work
+     - fixed. The search on the extraction takes 39 to 66 CPU-seconds a corner, with
+       parallel cmim plates and identical parallel MOS folded (run me/res1_run), and 33 s at
+       tt in the bench (``build/diag14/trim_tt``). The 16-clock pilot took 153 s on the
+       unfolded extraction against 79 s on the schematic at tt, and 82 s once the
+       whole-circuit decks fold parallel devices as the search does (``build/diag14/pilot_*``,
+       design failures). Each bench's time on the extraction is in the README, from the CI
+       run of commit CICOMMIT
    * - 36
      - At ss_cold the extraction's operating point failed, so with the key in every bench's
        search would start there.
@@ -453,7 +457,15 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
      - serious
      - Devices found by their terminals with the one reader, fingers' currents summed.
      - a pytest of each lookup on a live extraction; stability and wake at one corner on it
-     - open, belongs to the work that puts the extraction into every bench
+     - fixed. Each bench reads the simulated netlist, schematic or extraction, through the one
+       reader. The stability bench breaks the differential loop at the OTA's input gates and
+       the common-mode loop at the sense gate of a flat copy of the cell, and finds the
+       devices for the Vds margins by their terminals. The wake bench sums the currents of
+       every finger of each bias device. ``tests/test_bench_lookups.py`` checks each lookup on
+       a live ``signoff extract`` netlist and on the schematic. On the schematic the new break
+       gives the old one's four phase margins at tt to the 0.1 deg that the README gave
+       (63.45, 58.76, 56.59 and 54.78 deg, ``build/diag14/stab_sch``).
+       Both benches run at every corner of the CI run of commit CICOMMIT on the extraction
    * - 38
      - Unit bits and plate bits differ in edge and wiring capacitance, so at the carry into
        the first plate bit the trim steps back and the search stops there.
