@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import inloop_fit  # noqa: E402
 import ngspice_run  # noqa: E402
-import resbench as rb  # noqa: E402
 import spectrum  # noqa: E402
 import whole_circuit as wc  # noqa: E402
 
@@ -35,10 +34,12 @@ def build(header, cells, codes, vdd, clocks, folder):
     body = wc.includes(header, cells, "cosim", folder)
     # reltol 1e-3 runs four times faster than 1e-4 here; Gear's damping at 2 ns steps is
     # still far below the resonators' own 1/Q
-    body += [".options reltol=1e-3 method=gear", rb.KLU]
+    body += [".options reltol=1e-3 method=gear"]
     body += wc.stimulus(vdd, TONE_HZ, LEVEL_DBFS) + wc.code_sources(codes, vdd) + wc.instance("cosim")
     body += wc.trim_initial_conditions(header, cells, codes, vdd, "xcore.", folder)
     probes = ["v(DOUT)", "v(READY)", "i(vdd)"] + [f"v({node})" for node in OUTPUTS]
+    # The default sparse solver stays: with KLU the deck stopped with "timestep too small" at a
+    # clock edge at ff_hot on the extraction (design failures).
     # The co-simulated sequencer makes ngspice force trtol to 1, and we keep it there. With the
     # default of 7 put back (set xtrtol=7) the run took a third fewer time points, but it stopped
     # with "timestep too small" just after a sampling edge now and then (design failures).

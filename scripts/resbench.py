@@ -20,8 +20,9 @@ SEARCH_VDD = 1.2
 
 OPTIONS = ".option reltol=1e-4 method=gear itl1=400 gminsteps=20"
 # KLU factors a drawn cell's matrix, whose wiring capacitors fill in under the default solver,
-# about 30 times faster in a transient, and takes 9% off the whole-circuit deck. Its AC
-# analysis stops with "out of memory" here and it breaks .noise, so only transient decks take it.
+# about 30 times faster in a transient. Its AC analysis stops with "out of memory" here and it
+# breaks .noise, so only transient decks take it, and the loop deck keeps the default (design
+# failures).
 KLU = ".option klu"
 
 
