@@ -648,7 +648,17 @@ bench's two-tone transient of 160 us on the extraction had not finished after 30
 with the sparse solver (``build/diag14/im3_tt``) and takes 14.8 minutes with KLU
 (``twotone_klu`` in the same folder). KLU stopped every AC run of the trim search with
 "doAnalyses: out of memory" (``build/diag14/trim_klu``), and it is known to break .noise, so
-only the transient decks of ``startup``, ``im3``, ``wake`` and ``loop`` take it. It saves 13%
-in the wake deck (271 against 312 s, ``build/diag14/wake_ext``) and 9% in the loop deck, where
-device loads dominate (16-clock pilot at ss_cold on the folded extraction, 94.6 against
-104.4 s, both run side by side, ``build/diag14/pilot_ss_ext``).
+only the transient decks of ``startup``, ``im3`` and ``wake`` take it. It saves 13% in the
+wake deck (271 against 312 s, ``build/diag14/wake_ext``). In the loop deck, where device loads
+dominate, it took 9% off the 16-clock pilot at ss_cold (94.6 against 104.4 s, both run side by
+side, ``build/diag14/pilot_ss_ext``), but in the whole run at ff_hot of a CI run of commit
+26ca43b the deck stopped at 29.25 us with "timestep too small", trouble with node clk, a
+clock edge that the default solver had always passed. That CI run was stopped there, and the
+loop deck keeps the default solver.
+
+Folding does not make the whole loop run as cheap as the schematic's. The loop bench on the
+folded extraction at ss_cold, with the default solver and three to six other runs beside it,
+took 4,800 CPU-seconds, at 178 time points a clock, and converted at 72.7 dB
+(``build/diag14/loop_ss_cold``), against 42 to 49 CPU-minutes a corner on the schematic in
+the CI run of commit bfe07a4. We did not find where the rest of the time goes, so the loop's
+CPU budget stays open.

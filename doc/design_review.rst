@@ -438,8 +438,9 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
        tt in the bench (``build/diag14/trim_tt``). The 16-clock pilot took 153 s on the
        unfolded extraction against 79 s on the schematic at tt, and 82 s once the
        whole-circuit decks fold parallel devices as the search does (``build/diag14/pilot_*``,
-       design failures). Each bench's time on the extraction is in the README, from the CI
-       run of commit CICOMMIT
+       design failures). The stability, startup, wake and im3 benches took 3.4, 1.0, 11 to 13
+       and 16.5 minutes at tt on the extraction (``build/diag14``), and the loop bench 80
+       CPU-minutes at ss_cold beside other runs, so loop_cpu stays open
    * - 36
      - At ss_cold the extraction's operating point failed, so with the key in every bench's
        search would start there.
@@ -465,7 +466,9 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
        a live ``signoff extract`` netlist and on the schematic. On the schematic the new break
        gives the old one's four phase margins at tt to the 0.1 deg that the README gave
        (63.45, 58.76, 56.59 and 54.78 deg, ``build/diag14/stab_sch``).
-       Both benches run at every corner of the CI run of commit CICOMMIT on the extraction
+       Both ran on the extraction at tt (``build/diag14/stab3``, ``wake_ext``), the wake bench
+       at ss_cold too (``wake_ss_cold``), and the stability bench at the eight crossed corners
+       (crossed corners)
    * - 38
      - Unit bits and plate bits differ in edge and wiring capacitance, so at the carry into
        the first plate bit the trim steps back and the search stops there.

@@ -75,14 +75,15 @@ resonators need the most damping from the Q trim. The loop bench runs there too,
 | Closest approach of a resonator output to a rail | at least 0.15 V | 0.22 | 0.24 | schematic, `loop` |
 | Q inside the loop, first and second resonator (fitted) | abs at least 200 | 351, 343 | 3789, 1970 | schematic, `loop` |
 
-(1) The specification judges these rows on the first resonator's extracted layout. res1 is
-drawn on cmim plates and its centre is met on its extraction at every corner in
-`signoff/res1.toml` (doc/res1_layout.rst), but its layout key is not in
-`signoff/globand.toml` yet, so the whole-circuit benches and these rows still use the
-schematic with the estimated wire loads of the drawn floor plan. IM3 on the extraction, run
-once by `make im3-extracted` and not in CI, read -62.3, -60.4, -57.7 and -58.4 dBc at tt,
-ss_cold, ss_hot and ff_hot with the earlier Rx (doc/resonator_attempts.rst), and was not run
-again after Rx was lengthened for the Q trim's reach.
+(1) The specification judges these rows on the first resonator's extracted layout, which that
+run did not yet simulate in `signoff/globand.toml`. Since then every bench there simulates the
+extraction, which is flat, so the benches find its devices and nets by their terminals and
+names and fold its parallel plates and fingers into one instance each (doc/res1_layout.rst,
+doc/design_failures.rst). The table has not been made again from a whole run on the
+extraction. Single runs on it are named in doc/design_review.rst (rows 35 and 37) and
+doc/design_failures.rst. Among them, IM3 on the extraction with the present Rx reads
+-63.4 dBc at tt (`signoff sim signoff/globand.toml im3 --corner tt`, run build/diag14/im3_klu),
+and the whole circuit converts at 72.7 dB at ss_cold (run build/diag14/loop_ss_cold).
 
 (2) On the plate schematics the loop deck stopped now and then with "timestep too small" a
 nanosecond or two after a rising clock edge, while the comparator regenerates, when ngspice's
