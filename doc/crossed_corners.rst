@@ -80,7 +80,7 @@ runs took place between 13:22 and 14:00 UTC, at most three at a time, and every 
 ended without an error.
 
 The first resonator was simulated as its extracted layout (``build/layout/res1.gds`` md5
-c50989b7, capacitances only, flat), as ``signoff/globand.toml`` now asks of every bench. The
+c50989b7, capacitances only, flat), as ``signoff/globand.toml`` of that commit asked of every bench. The
 second resonator and every other block were simulated as schematic (``design/res2.spice`` md5
 c3c5d8f5). In these netlists Rx is 0.8% longer in the first resonator and 1.1% longer in the
 second than on the plate schematic of 2026-12-21. Since the earlier runs, ``stability`` breaks

@@ -660,5 +660,9 @@ Folding does not make the whole loop run as cheap as the schematic's. The loop b
 folded extraction at ss_cold, with the default solver and three to six other runs beside it,
 took 4,800 CPU-seconds, at 178 time points a clock, and converted at 72.7 dB
 (``build/diag14/loop_ss_cold``), against 42 to 49 CPU-minutes a corner on the schematic in
-the CI run of commit bfe07a4. We did not find where the rest of the time goes, so the loop's
-CPU budget stays open.
+the CI run of commit bfe07a4. A whole CI run with the layout key and the default solver in the
+loop deck (commit 5304b47) had its six loop runs, started together beside the niced benches,
+at 44 of 135 us after 38 minutes, which projects the run to about two hours, past the 120
+minutes after which CI does not land. That run was stopped, and res1's layout key is out of
+``signoff/globand.toml`` again until the loop's cost on the extraction is found. Every bench
+can read the extraction, and the single runs above stand.

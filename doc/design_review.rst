@@ -433,14 +433,16 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
        and a 16-clock pilot measured before the key goes in.
      - ``trim`` bench's search CPU time on the extraction; pilot on extraction against
        schematic
-     - fixed. The search on the extraction takes 39 to 66 CPU-seconds a corner, with
+     - open. The search on the extraction takes 39 to 66 CPU-seconds a corner, with
        parallel cmim plates and identical parallel MOS folded (run me/res1_run), and 33 s at
        tt in the bench (``build/diag14/trim_tt``). The 16-clock pilot took 153 s on the
        unfolded extraction against 79 s on the schematic at tt, and 82 s once the
        whole-circuit decks fold parallel devices as the search does (``build/diag14/pilot_*``,
        design failures). The stability, startup, wake and im3 benches took 3.4, 1.0, 11 to 13
-       and 16.5 minutes at tt on the extraction (``build/diag14``), and the loop bench 80
-       CPU-minutes at ss_cold beside other runs, so loop_cpu stays open
+       and 16.5 minutes at tt on the extraction (``build/diag14``), but the loop bench took
+       80 CPU-minutes at ss_cold beside other runs, and a whole CI run with the layout key
+       (commit 5304b47) projected past 120 minutes and was stopped. The key is out of
+       ``signoff/globand.toml`` again (res1_layout in ``signoff/pending``)
    * - 36
      - At ss_cold the extraction's operating point failed, so with the key in every bench's
        search would start there.

@@ -75,15 +75,16 @@ resonators need the most damping from the Q trim. The loop bench runs there too,
 | Closest approach of a resonator output to a rail | at least 0.15 V | 0.22 | 0.24 | schematic, `loop` |
 | Q inside the loop, first and second resonator (fitted) | abs at least 200 | 351, 343 | 3789, 1970 | schematic, `loop` |
 
-(1) The specification judges these rows on the first resonator's extracted layout, which that
-run did not yet simulate in `signoff/globand.toml`. Since then every bench there simulates the
-extraction, which is flat, so the benches find its devices and nets by their terminals and
-names and fold its parallel plates and fingers into one instance each (doc/res1_layout.rst,
-doc/design_failures.rst). The table has not been made again from a whole run on the
-extraction. Single runs on it are named in doc/design_review.rst (rows 35 and 37) and
-doc/design_failures.rst. Among them, IM3 on the extraction with the present Rx reads
--63.4 dBc at tt (`signoff sim signoff/globand.toml im3 --corner tt`, run build/diag14/im3_klu),
-and the whole circuit converts at 72.7 dB at ss_cold (run build/diag14/loop_ss_cold).
+(1) The specification judges these rows on the first resonator's extracted layout. res1 is
+drawn on cmim plates and its centre is met on its extraction at every corner in
+`signoff/res1.toml` (doc/res1_layout.rst). Every bench of `signoff/globand.toml` can now read
+a flat extraction, finding its devices and nets by their terminals and names and folding its
+parallel plates and fingers into one instance each, but res1's layout key is still not in
+`signoff/globand.toml`, so these rows use the schematic with the estimated wire loads of the
+drawn floor plan. On the extraction the loop bench ran too long for CI (signoff/pending,
+doc/design_failures.rst). Single runs on the extraction with the present Rx read IM3 of
+-63.4 dBc at tt (`signoff sim` of `im3` with the layout key, run build/diag14/im3_klu) and
+an SNDR of 72.7 dB at ss_cold (run build/diag14/loop_ss_cold).
 
 (2) On the plate schematics the loop deck stopped now and then with "timestep too small" a
 nanosecond or two after a rising clock edge, while the comparator regenerates, when ngspice's
@@ -144,7 +145,9 @@ in all on eight cores, with nothing else running), one ngspice thread a run.
 | `startup` | under 1 min |
 | `trim` on res1's extraction (`signoff/res1.toml`) | about 2 min |
 
-The loop runs are the critical path. Set-up, build and tests take the first 4 minutes, and the
+These times are from that run. Since then `.ci/run` starts every run of
+`signoff/globand.toml` at once and runs every bench but `loop` under `nice`, and no whole run
+has been timed on that arrangement. The loop runs are the critical path. Set-up, build and tests take the first 4 minutes, and the
 four loop runs at the locked corners start at once and end 49 to 51 minutes later. The two runs
 at ff with bcs passives at -40 C are started 24 minutes in, after the shorter benches, and end
 at 72 minutes, and the planted faults' reruns take the last 2. The loop bench keeps trtol at 1
@@ -206,6 +209,6 @@ rail-margin row.
 | scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, the ngspice runner, the resonator fixture, the netlist reader for schematics and flat extractions, the in-place trim search, the in-loop resonator fit |
 | layout/ | the gdstk script that draws the first resonator, its wiring summary and its Makefile (`make layout`, part of `make all`) |
 | flow/ | OpenROAD configuration of the sequencer and its run script |
-| signoff/ | `globand.toml` (the macro, with the first resonator's extraction and every other block's schematic), `res1.toml` (the drawn first resonator alone), the copied limits, the bench lists and `pending` |
+| signoff/ | `globand.toml` (the macro on its schematics), `res1.toml` (the drawn first resonator), the copied limits, the bench lists and `pending` |
 | tests/ | pytest, with `cases/`, `fixtures/` and `faults/` |
 | doc/ | resonator plan, first resonator layout, design review, design failures, resonator attempts, crossed corners, plots |
