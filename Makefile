@@ -55,7 +55,7 @@ build/mapping.json: scripts/mapping.py scripts/spectrum.py
 	mkdir -p build
 	$(PYTHON) scripts/mapping.py > $@
 
-# first resonator, drawn, and its netlist without the estimated wire loads for LVS
+# first resonator, drawn
 layout:
 	$(MAKE) -C layout all
 

@@ -211,16 +211,4 @@ XMRP OUTP rst XP VSS sg13_lv_nmos w=2u l=0.13u
 XMRN OUTN rst XN VSS sg13_lv_nmos w=2u l=0.13u
 XMRG MP rst MN VSS sg13_lv_nmos w=4u l=0.13u
 
-* estimated wire loads
-* From the plate floor plan: the plates' bottom plates over the substrate and the buses to
-* the OTA. The trim midpoints' wiring is left to the extraction.
-Cwire_outp OUTP VSS 360f
-Cwire_outn OUTN VSS 370f
-Cwire_mp MP VSS 380f
-Cwire_mn MN VSS 390f
-Cwire_zp ZP VSS 160f
-Cwire_zn ZN VSS 180f
-Cwire_xp XP VSS 140f
-Cwire_xn XN VSS 140f
-
 .ends res1

@@ -15,7 +15,7 @@ JOBS = 1
 
 .PHONY: all drc png clean FORCE
 
-all: $(BUILD)/res1.gds $(BUILD)/res1_drawn.spice
+all: $(BUILD)/res1.gds
 
 # the netlist's path, rewritten only when another netlist is named, so that a switch rebuilds
 $(BUILD)/netlist: FORCE
@@ -32,10 +32,6 @@ $(PCELLS)/list: res1.py res1_ota.py $(NETLIST) $(BUILD)/netlist
 
 $(BUILD)/res1.gds: res1.py res1_ota.py $(PCELLS)/list
 	$(PYTHON) res1.py --pcells $(PCELLS) --netlist $(NETLIST) --out $@
-
-# res1's netlist as LVS sees it, without the estimated wire loads, which are ideal capacitors
-$(BUILD)/res1_drawn.spice: $(NETLIST) $(BUILD)/netlist
-	sed '/^\* estimated wire loads/,/^\.ends res1$$/{/^\.ends/!d}' $(NETLIST) > $@
 
 # The deck is called directly because run_drc.py starts it with one thread per core.
 # Density is left out, since it applies to a finished chip and not to a block.
