@@ -662,7 +662,26 @@ took 4,800 CPU-seconds, at 178 time points a clock, and converted at 72.7 dB
 (``build/diag14/loop_ss_cold``), against 42 to 49 CPU-minutes a corner on the schematic in
 the CI run of commit bfe07a4. A whole CI run with the layout key and the default solver in the
 loop deck (commit 5304b47) had its six loop runs, started together beside the niced benches,
-at 44 of 135 us after 38 minutes, which projects the run to about two hours, past the 120
-minutes after which CI does not land. That run was stopped, and res1's layout key is out of
-``signoff/globand.toml`` again until the loop's cost on the extraction is found. Every bench
-can read the extraction, and the single runs above stand.
+at 44 of 135 us after 38 minutes, which we projected to about two hours, past the 120
+minutes after which CI does not land, and that run was stopped. The projection was wrong: it
+spread the first 38 minutes, which held the set-up, the build, the tests and each loop run's
+trim search, over the loop's simulated time.
+
+Measured again side by side at each corner, with a 120-clock run of the loop deck on the
+schematic and on the folded extraction (private configurations ``build/diag15/sch.toml`` and
+``ext.toml``), the extraction costs 1.22 times the schematic at tt (390.8 against 320.5 s)
+and 1.27 times at ss_cold (508.5 against 401.8 s), at the same time points and Newton
+iterations a clock. Nearly all of the difference is device and capacitor loads and the
+matrix factor. In copies of the 40-clock deck at tt (``build/diag15/subst``), taking out the
+2,427 wiring capacitors took 15% off the run (145.1 against 170.8 s) and taking out the 28
+shorted dummy resistors and the 140 resistors that tie floating nets took 8% (157.5 s).
+Those copies are measurements only: the benches keep every element of the extraction.
+A test of the CI's arrangement, six copies of the deck side by side and then the same six
+beside thirty niced copies, took 106 to 118 s and 110 to 123 s a run
+(``build/diag15/contention``), so the niced benches do not slow the loop runs.
+
+res1's layout key went back into ``signoff/globand.toml`` (commit c72fcd7), and the whole
+``.ci/run`` on a fresh clone passed in 78.2 minutes, its loop runs 63 to 67 CPU-minutes each,
+and every row was met or missed as in the CI run of commit bfe07a4 on the schematic. The
+in-loop centres, IM3 and the loop's CPU budget stay in ``signoff/pending`` with the
+extraction's figures.

@@ -191,7 +191,9 @@ reader then went through the plan for the corners and model work against the bud
        (``stability``, CI run). IM3 reads -65.3 dBc at tt, -61.6 at ss_cold, -58.4 at ss_hot
        and -54.4 at ff_hot on the plate schematics with the trim midpoints started at their
        DC levels (run me/im3_ic), set by the output sinks' headroom at the troughs
-       (resonator attempts). Listed
+       (resonator attempts). On the drawn first resonator's extraction it reads -63.4,
+       -61.3, -58.4 and -58.7 dBc at tt, ss_cold, ss_hot and ff_hot (CI run of commit
+       c72fcd7). Listed
    * - 12
      - The Q trim spans 1/Q of -0.009 to +0.006, but the OTA's own damping at ss_hot needs
        -0.019, so both trims run out. Separately, the ss_hot transient stops at 108.25 us in
@@ -216,7 +218,9 @@ reader then went through the plan for the corners and model work against the bud
        after a sampling edge, so the bench keeps trtol at 1 (design failures). It takes 173
        to 178 time points a clock and 50 to 53 CPU-minutes a corner with eight runs side by
        side on the eight cores (run me/loop_q). The trapezoidal rule cut the CPU by 15% but
-       stopped the loop at tt and ss_cold (design failures), listed
+       stopped the loop at tt and ss_cold (design failures). With the first resonator
+       extracted the loop bench takes 63 to 67 CPU-minutes a run and the whole CI 78.2
+       minutes (CI run of commit c72fcd7), listed
    * - 14
      - The wake bench's bias figure reads only the mirror outputs that the IBIAS pin sets at
        once, so a slow internal bias passes.
@@ -234,7 +238,9 @@ reader then went through the plan for the corners and model work against the bud
      - Every bench that looks inside res1 reads the extraction by net names and connectivity
        before the layout key goes in, with a pytest on a ``signoff extract`` netlist.
      - each bench at one corner on the extraction
-     - not built yet. No extraction exists, because res1 is not drawn whole
+     - fixed. Each bench reads res1 through the one netlist reader, by terminals and names
+       (row 37), and every bench ran on the extraction at every corner in the CI run of
+       commit c72fcd7
    * - 16
      - A model bench that searches the trim in place and runs two-tone transients needs 7.5 to
        11 CPU-minutes a run, and it runs 14 times a CI.
@@ -403,7 +409,11 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
      - serious
      - Loop corners first and clear of the rest.
      - README's CPU and wall table from the final CI
-     - open, belongs to the work that puts the extraction into every bench. The whole CI of commit 5eb6958 took 63.3 minutes on eight cores, 56 of them the loop corners (README)
+     - open in part. With the extraction in every bench, ``.ci/run`` starts all of
+       ``signoff/globand.toml``'s runs at once and runs every bench but the loop under
+       ``nice``, so the six loop runs each keep a core. The whole CI of commit c72fcd7 took
+       78.2 minutes on eight cores, 66 to 69 of them the loop runs (README); the model's
+       runs are still to come
    * - 33
      - The drawing script was 1,122 lines, most of them wiring 9,000 units, and it generated
        the kit's PCells eight at a time.
@@ -433,7 +443,8 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
        and a 16-clock pilot measured before the key goes in.
      - ``trim`` bench's search CPU time on the extraction; pilot on extraction against
        schematic
-     - open. The search on the extraction takes 39 to 66 CPU-seconds a corner, with
+     - fixed, with the loop's CPU budget listed (loop_cpu). The search on the extraction
+       takes 39 to 66 CPU-seconds a corner, with
        parallel cmim plates and identical parallel MOS folded (run me/res1_run), and 33 s at
        tt in the bench (``build/diag14/trim_tt``). The 16-clock pilot took 153 s on the
        unfolded extraction against 79 s on the schematic at tt, and 82 s once the
@@ -441,8 +452,12 @@ bench. Rows 34, 35 and 37 belong to the work that puts the extraction into every
        design failures). The stability, startup, wake and im3 benches took 3.4, 1.0, 11 to 13
        and 16.5 minutes at tt on the extraction (``build/diag14``), but the loop bench took
        80 CPU-minutes at ss_cold beside other runs, and a whole CI run with the layout key
-       (commit 5304b47) projected past 120 minutes and was stopped. The key is out of
-       ``signoff/globand.toml`` again (res1_layout in ``signoff/pending``)
+       (commit 5304b47) was stopped on a projection past 120 minutes that spread its set-up
+       over the loop's simulated time (design failures). With the key back in (commit
+       c72fcd7) the whole CI passed in 78.2 minutes: the loop bench took 63 to 67
+       CPU-minutes a run, im3 ended 66 minutes after the runs started, and every bench
+       finished inside its time-out; the trim bench's search took 24 to 48 CPU-seconds a
+       corner on the extraction
    * - 36
      - At ss_cold the extraction's operating point failed, so with the key in every bench's
        search would start there.

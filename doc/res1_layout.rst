@@ -372,8 +372,9 @@ one instance each, which leaves 3,003 of its 3,607 elements.
 Build and check
 ---------------
 
-``make layout`` writes ``build/layout/res1.gds`` and ``build/layout/res1_drawn.spice``, the
-netlist without its estimated wire loads that LVS matches. The first build generates 76 kit
+``make layout`` writes ``build/layout/res1.gds``, which LVS matches against
+``design/res1.spice``. That netlist carries no estimated wire loads, since every bench
+simulates the extraction in its place. The first build generates 76 kit
 cells in KLayout, one at a time (``JOBS = 1``), each run with its own ``TMPDIR``, since the
 kit's PCell library writes its preprocessed modules under fixed names there; a rebuild of the
 drawing alone takes about 10 seconds.

@@ -27,76 +27,74 @@ push-pull NMOS sinks, with a 9-bit centre trim built from cmim plates and unit c
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-23 (commit bfe07a4), at the corner
-named: `signoff run signoff/globand.toml` on the schematics with the estimated wire loads of
-the drawn floor plan, and `signoff run signoff/res1.toml` on the drawn first resonator. tt is
-1.2 V and 27 C, ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. The
-real-number model does not exist yet, so no model figure is given. Every open item, with its
-reason, is in `signoff/pending`.
+Every figure below comes from one `.ci/run` on a fresh clone on 2026-12-23 (commit c72fcd7), at the corner
+named: `signoff run signoff/globand.toml`, in which the first resonator is its extracted layout
+and every other block its schematic, and `signoff run signoff/res1.toml` on the drawn first
+resonator. tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot
+1.32 V and 85 C. The real-number model does not exist yet, so no model figure is given. Every
+open item, with its reason, is in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 61.5 | 66.9 | 68.1 | 64.0 | schematic, `loop` (2) (4) |
-| Tone gain over 128 clocks (not yet compared with the model) | | -0.14 | -0.16 | -0.25 | 0.14 | schematic, `loop` (dB) |
-| Closest approach of a resonator output to a rail | at least 0.15 V | 0.25 | 0.23 | 0.27 | 0.26 | schematic, `loop` |
-| Power while converting | at most 7 mW | 4.01 | 3.22 | 3.44 | 4.79 | schematic, `loop` |
-| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.160 | -0.269 | -0.256 | -0.029 | schematic, `loop` (3) |
-| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.203 | -0.287 | -0.347 | -0.046 | schematic, `loop` (3) |
-| Q inside the loop, first and second resonator (fitted) | abs at least 200 | 259, 687 | 267, 1738 | 240, 474 | 1265, -310 | schematic, `loop` |
-| First resonator centre after trim, in the fixture | within 0.3% | 0.004 | 0.044 | 0.032 | 0.066 | schematic, `trim` (1) |
-| Second resonator centre after trim, in the fixture | within 0.3% | 0.006 | 0.049 | 0.096 | 0.086 | schematic, `trim` |
-| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.092, -0.081 | -0.084, -0.073 | +0.092, +0.071 | schematic, `trim` (%) |
-| Q codes left at the nearer end (first, second) | at least 2 | 7, 7 | 6, 7 | 4, 3 | 7, 6 | schematic, `trim` |
-| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -66.6 | -62.6 | -59.2 | -55.5 | schematic, `im3` (1) |
-| Phase margin, differential loops (first, second) | at least 45 deg | 63.5, 56.6 | 62.4, 56.0 | 69.0, 62.9 | 62.8, 55.8 | schematic, `stability` |
-| Phase margin, common-mode loops (first, second) | at least 45 deg | 58.8, 54.8 | 61.4, 58.0 | 58.6, 54.9 | 54.2, 49.6 | schematic, `stability` |
-| Phase margin of the VCM buffer, 0 to 20 pF | at least 45 deg | 81.7 | 78.3 | 80.4 | 81.9 | schematic, `stability` |
-| Smallest Vds - Vdsat in each OTA (first, second) | at least 0 V | 0.101, 0.101 | 0.052, 0.052 | 0.031, 0.031 | 0.073, 0.073 | schematic, `stability` |
-| OTA back at its operating point after both outputs at VDD | at most 2 us | 0.60, 0.44 | 0.85, 0.64 | 0.64, 0.50 | 0.44, 0.32 | schematic, `startup` |
-| Comparator decision valid, inputs of 1 mV down to 0 | at most 20 ns | 1.50 | 3.04 | 2.48 | 1.06 | schematic, `cmp` |
-| Supply current powered down, IBIAS off | at most 5 uA | | | | 2.22 | schematic, `pdown` |
-| Common-mode error 2 us after enable | at most 10 mV | 1.3 | 0.3 | 0.8 | 2.6 | schematic, `wake` |
-| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.09 | 0.12 | 0.11 | 0.10 | schematic, `wake` |
-| READY after enable | 24 clocks | 24 | 24 | 24 | 24 | schematic, `wake` |
+| SNDR of the whole circuit, 1024 clocks, -6 dBFS at 6.010 MHz | at least 58 dB | 62.6 | 72.7 | 70.6 | 69.9 | `loop` (1) (2) (4) |
+| Tone gain over 128 clocks (not yet compared with the model) | | -0.28 | -0.65 | -0.63 | -0.31 | `loop` (dB) |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.26 | 0.22 | 0.27 | 0.25 | `loop` |
+| Power while converting | at most 7 mW | 4.01 | 3.22 | 3.44 | 4.79 | `loop` |
+| First resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.124 | -0.261 | -0.285 | +0.049 | `loop` (3) |
+| Second resonator centre inside the loop (fitted) | within 0.1% at tt, 0.15% | -0.211 | -0.288 | -0.347 | -0.051 | `loop` (3) |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | -312, 683 | 388, 1672 | 544, 486 | -426, -303 | `loop` |
+| First resonator centre after trim, in the fixture | within 0.3% | 0.022 | 0.040 | 0.063 | 0.064 | `trim` |
+| Second resonator centre after trim, in the fixture | within 0.3% | 0.006 | 0.049 | 0.096 | 0.086 | `trim` |
+| Centre shift from 1.2 V to the corner's supply (first, second) | | 0, 0 | -0.089, -0.081 | -0.087, -0.073 | +0.081, +0.071 | `trim` (%) |
+| Q codes left at the nearer end (first, second) | at least 2 | 6, 7 | 7, 7 | 3, 3 | 6, 6 | `trim` |
+| IM3 of the first resonator, 200 mVpp tones | at most -60 dBc | -63.4 | -61.3 | -58.4 | -58.7 | `im3` |
+| Phase margin, differential loops (first, second) | at least 45 deg | 59.3, 56.4 | 58.6, 55.8 | 65.3, 62.6 | 59.4, 55.6 | `stability` |
+| Phase margin, common-mode loops (first, second) | at least 45 deg | 53.2, 54.5 | 56.3, 57.8 | 52.8, 54.7 | 48.3, 49.3 | `stability` |
+| Phase margin of the VCM buffer, 0 to 20 pF | at least 45 deg | 81.7 | 78.3 | 80.4 | 81.9 | `stability` |
+| Smallest Vds - Vdsat in each OTA (first, second) | at least 0 V | 0.101, 0.101 | 0.052, 0.052 | 0.031, 0.031 | 0.073, 0.073 | `stability` |
+| OTA back at its operating point after both outputs at VDD | at most 2 us | 0.59, 0.44 | 0.85, 0.64 | 0.63, 0.50 | 0.43, 0.32 | `startup` |
+| Comparator decision valid, inputs of 1 mV down to 0 | at most 20 ns | 1.50 | 3.04 | 2.48 | 1.06 | `cmp` |
+| Supply current powered down, IBIAS off | at most 5 uA | | | | 2.21 | `pdown` |
+| Common-mode error 2 us after enable | at most 10 mV | 1.3 | 0.3 | 0.8 | 2.6 | `wake` |
+| Bias current error 2 us after enable, every block's operating currents | at most 2% | 0.05 | 0.08 | 0.09 | 0.11 | `wake` |
+| READY after enable | 24 clocks | 24 | 24 | 24 | 24 | `wake` |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus, `seq` |
 | Sequencer routing violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 20.8 ns, 0.13 ns | | | | OpenROAD, `flow` |
 | First resonator drawn: DRC items, LVS, area, wiring | 0, match | 0, match, 0.407 mm2, 6.02 pF | | | | layout, `signoff/res1.toml` |
-| First resonator centre after trim, on its extraction | within 0.3% | 0.022 | 0.040 | 0.063 | 0.064 | extracted layout, `trim` in `signoff/res1.toml` |
-| First resonator code and Q code on its extraction | 10 to 501, 2 to 13 | 220, 6 | 51, 8 | 31, 3 | 444, 6 | extracted layout, `trim` in `signoff/res1.toml` |
-| Largest step back at a carry of the centre trim, on the extraction | | 0 | 0 | 0 | 0 | extracted layout, `trim` in `signoff/res1.toml` (LSB) |
+| First resonator centre after trim, in its own fixture | within 0.3% | 0.022 | 0.040 | 0.063 | 0.064 | `trim` in `signoff/res1.toml` |
+| First resonator code and Q code | 10 to 501, 2 to 13 | 220, 6 | 51, 8 | 31, 3 | 444, 6 | `trim` in `signoff/res1.toml` |
+| Largest step back at a carry of the centre trim | | 0 | 0 | 0 | 0 | `trim` in `signoff/res1.toml` (LSB) |
 
 The specification's ranges also allow fast transistors with bcs passives at -40 C, where the
 resonators need the most damping from the Q trim. The loop bench runs there too, at 1.2 and
-1.32 V, with the codes searched there at 1.2 V (Q codes 13 and 13):
+1.32 V, with the codes searched there at 1.2 V (codes 469 and 495, Q codes 12 and 13):
 
 | Figure at ff, bcs passives, -40 C | Limit | 1.2 V | 1.32 V | From |
 |---|---|---|---|---|
-| SNDR of the whole circuit, 1024 clocks | at least 58 dB | 58.9 | 62.1 | schematic, `loop` (4) |
-| Closest approach of a resonator output to a rail | at least 0.15 V | 0.22 | 0.24 | schematic, `loop` |
-| Q inside the loop, first and second resonator (fitted) | abs at least 200 | 351, 343 | 3789, 1970 | schematic, `loop` |
+| SNDR of the whole circuit, 1024 clocks | at least 58 dB | 61.6 | 65.5 | `loop` (4) |
+| Closest approach of a resonator output to a rail | at least 0.15 V | 0.23 | 0.22 | `loop` |
+| Q inside the loop, first and second resonator (fitted) | abs at least 200 | 4769, 356 | -529, 5281 | `loop` |
 
-(1) The specification judges these rows on the first resonator's extracted layout. res1 is
-drawn on cmim plates and its centre is met on its extraction at every corner in
-`signoff/res1.toml` (doc/res1_layout.rst). Every bench of `signoff/globand.toml` can now read
-a flat extraction, finding its devices and nets by their terminals and names and folding its
-parallel plates and fingers into one instance each, but res1's layout key is still not in
-`signoff/globand.toml`, so these rows use the schematic with the estimated wire loads of the
-drawn floor plan. On the extraction the loop bench ran too long for CI (signoff/pending,
-doc/design_failures.rst). Single runs on the extraction with the present Rx read IM3 of
--63.4 dBc at tt (`signoff sim` of `im3` with the layout key, run build/diag14/im3_klu) and
-an SNDR of 72.7 dB at ss_cold (run build/diag14/loop_ss_cold).
+(1) Every bench of `signoff/globand.toml` simulates the first resonator as extracted from
+its drawn layout (capacitances only, flat), with equal parallel instances folded into one
+with m, and finds its devices and nets by their terminals and names
+(doc/res1_layout.rst). The second resonator and the other blocks are schematics; the second
+resonator keeps the estimated wire loads of a floor plan like the first one's. In the
+previous CI run, with the first resonator's schematic and its estimated wire loads (commit
+bfe07a4), the SNDR read 61.5, 66.9, 68.1 and 64.0 dB and IM3 -66.6, -62.6, -59.2 and
+-55.5 dBc at the four corners.
 
 (2) On the plate schematics the loop deck stopped now and then with "timestep too small" a
 nanosecond or two after a rising clock edge, while the comparator regenerates, when ngspice's
 trtol was put back to 7 for the co-simulated deck. The bench keeps trtol at 1, which takes
-172 to 180 time points a clock against 116 to 118, and runs through at every corner
+172 to 179 time points a clock against 116 to 118, and runs through at every corner
 (doc/design_failures.rst).
 
-(3) Both resonators read 0.09 to 0.25% lower inside the loop than the fixture at the same
-codes and supply, most where the supply is low, and the in-loop centre rows are missed. Most of it is the deck's integration: at ss_hot a 0.5 ns step instead of 2 ns
-reads both centres 0.16% higher (-0.112 and -0.142% over 140 clocks), which leaves 0.06 and
-0.09% against the fixture, as before the redraw. A shorter step does not fit the loop
-bench's CPU budget yet (doc/design_failures.rst).
+(3) Both resonators read 0.09 to 0.29% lower inside the loop than the fixture at the same
+codes and supply, most where the supply is low, and the in-loop centre rows are missed. Most
+of it is the deck's integration: on the plate schematics at ss_hot a 0.5 ns step instead of
+2 ns read both centres 0.16% higher (-0.112 and -0.142% over 140 clocks). A shorter step does
+not fit the loop bench's CPU budget (doc/design_failures.rst).
 
 (4) These transients carry no device noise, because ngspice's devices are silent in a
 transient, so the SNDR figures hold quantisation noise and distortion only. The first
@@ -114,8 +112,7 @@ codes and supply, and most of that was the loop deck's own integration: Gear's s
 lowers a resonance by (w h)^2 / 3 at the 2 ns steps that cover most of each clock, and over
 312 clocks at ss_cold the trapezoidal rule read both resonators 0.12 to 0.14% higher. The
 trapezoidal rule rings on the stiff gate nodes of the DAC's clock logic and stopped the whole
-loop at tt and ss_cold, so the deck stays on Gear. On the plate schematics the offset is 0.09
-to 0.25% (3).
+loop at tt and ss_cold, so the deck stays on Gear (3).
 
 Every deck that starts the circuit without a DC operating point (loop, wake, pdown, im3)
 starts each trim midpoint at its own DC level, solved once a corner from a deck of every
@@ -129,30 +126,34 @@ comparator deck (`cmp`) runs five comparators side by side with inputs of 1 mV, 
 levels well before the retiming edge. The DAC, direct-path and bias decks (`rfdac`,
 `eldac`, `bias`) have no row, so CI does not run them. Every resonator, comparator, DAC,
 bias and power-down bench was also run once at eight crossings of supply, temperature and
-passive corner (doc/crossed_corners.rst).
+passive corner, with the first resonator extracted (doc/crossed_corners.rst).
 
-Wall time of each bench in that `.ci/run` (commit bfe07a4, 74.4 minutes and 390 CPU-minutes
-in all on eight cores, with nothing else running), one ngspice thread a run.
+That `.ci/run` (commit c72fcd7) took 78.2 minutes of wall time on eight cores with nothing
+else running, one ngspice thread a run. Set-up, build and tests took the first 4 minutes.
+`signoff/globand.toml` then starts all of its 33 runs at once (`-j 64`), and every bench but
+`loop` runs under `nice`, so the six loop runs each keep a core (99% of one, read with `ps`
+23 minutes in) and the rest share the other two; `signoff/res1.toml` runs beside it under
+`nice` and ended 26.5 minutes after the start. The loop runs ended 70 to 73 minutes after the start and the planted
+faults' reruns took the last 4.4 minutes. Minutes from the start of the sign-off:
 
-| Bench | Time a corner |
-|---|---|
-| `loop`, 1080 clocks with the in-place trim search | 48 to 51 min at the four corners, 43 to 44 min at ff with bcs passives at -40 C (42 to 49 CPU-minutes) |
-| `im3` with its trim search | 8 to 9 min |
-| `wake` (trim search, settled run and wake-up run) | 6 to 7 min |
-| `pdown` (ff_hot) | 1 min |
-| `trim` | 4 min |
-| `stability` with its trim search and the VCM buffer | 1 to 2 min |
-| `startup` | under 1 min |
-| `trim` on res1's extraction (`signoff/res1.toml`) | about 2 min |
+| Bench | Ended, minutes after the runs started | CPU |
+|---|---|---|
+| `loop`, 1080 clocks with the in-place trim search | 66 to 69 at the six conditions | 63 to 67 CPU-minutes a run (3,792 to 4,030 s in the deck) |
+| `im3` with its trim search | 65 to 66 | |
+| `wake` (trim search, settled run and wake-up run) | 56 to 58 | 500 to 537 s a run |
+| `stability` with its trim search and the VCM buffer | 26 to 42 | |
+| `trim` | 36 to 40 | searches of 24 to 58 s a resonator |
+| `pdown` (ff_hot) | 29 | 153 s |
+| `startup` | 14 to 15 | |
+| `cmp`, `seq` | 1 | |
+| `flow` | 16 | |
 
-These times are from that run. Since then `.ci/run` starts every run of
-`signoff/globand.toml` at once and runs every bench but `loop` under `nice`, and no whole run
-has been timed on that arrangement. The loop runs are the critical path. Set-up, build and tests take the first 4 minutes, and the
-four loop runs at the locked corners start at once and end 49 to 51 minutes later. The two runs
-at ff with bcs passives at -40 C are started 24 minutes in, after the shorter benches, and end
-at 72 minutes, and the planted faults' reruns take the last 2. The loop bench keeps trtol at 1
-(2) and misses its budget of 45 CPU-minutes a corner at the four locked corners. The whole run
-takes 74.4 minutes, just inside 75.
+The niced benches' wall times are set by the cores that the loop runs leave them, not by their
+own cost. In a test of that arrangement six copies of the loop deck's first 40 clocks took
+106 to 118 s each side by side, and 110 to 123 s with thirty niced copies of the same deck
+beside them (build/diag15/contention). The loop bench misses its budget of 45 CPU-minutes a
+corner (loop_cpu in `signoff/pending`), and the whole run misses the 75 minutes that the
+plan aims at by 3 minutes, inside the 120 after which CI does not land.
 
 ## Use
 
@@ -209,6 +210,6 @@ rail-margin row.
 | scripts/ | loop mapping, gm/ID and delay tables, spectrum measurement, the ngspice runner, the resonator fixture, the netlist reader for schematics and flat extractions, the in-place trim search, the in-loop resonator fit |
 | layout/ | the gdstk script that draws the first resonator, its wiring summary and its Makefile (`make layout`, part of `make all`) |
 | flow/ | OpenROAD configuration of the sequencer and its run script |
-| signoff/ | `globand.toml` (the macro on its schematics), `res1.toml` (the drawn first resonator), the copied limits, the bench lists and `pending` |
+| signoff/ | `globand.toml` (the macro, with the first resonator extracted from its layout), `res1.toml` (the drawn first resonator), the copied limits, the bench lists and `pending` |
 | tests/ | pytest, with `cases/`, `fixtures/` and `faults/` |
 | doc/ | resonator plan, first resonator layout, design review, design failures, resonator attempts, crossed corners, plots |
