@@ -667,12 +667,13 @@ minutes after which CI does not land, and that run was stopped. The projection w
 spread the first 38 minutes, which held the set-up, the build, the tests and each loop run's
 trim search, over the loop's simulated time.
 
-Measured again side by side at each corner, with a 120-clock run of the loop deck on the
+Measured again side by side at tt and at ss_cold, with a 120-clock run of the loop deck on the
 schematic and on the folded extraction (private configurations ``build/diag15/sch.toml`` and
 ``ext.toml``), the extraction costs 1.22 times the schematic at tt (390.8 against 320.5 s)
-and 1.27 times at ss_cold (508.5 against 401.8 s), at the same time points and Newton
-iterations a clock. Nearly all of the difference is device and capacitor loads and the
-matrix factor. In copies of the 40-clock deck at tt (``build/diag15/subst``), taking out the
+and 1.27 times at ss_cold (508.5 against 401.8 s). It took the same time points a clock
+at tt (180.5 against 180.0) and 3% more at ss_cold (199.7 against 193.6), with 2% and 5% more
+Newton iterations. Of the 70 s more at tt, 46 s went into device and capacitor loads and
+17 s into factoring the matrix. In copies of the 40-clock deck at tt (``build/diag15/subst``), taking out the
 2,427 wiring capacitors took 15% off the run (145.1 against 170.8 s) and taking out the 28
 shorted dummy resistors and the 140 resistors that tie floating nets took 8% (157.5 s).
 Those copies are measurements only: the benches keep every element of the extraction.

@@ -87,11 +87,12 @@ bfe07a4), the SNDR read 61.5, 66.9, 68.1 and 64.0 dB and IM3 -66.6, -62.6, -59.2
 (2) On the plate schematics the loop deck stopped now and then with "timestep too small" a
 nanosecond or two after a rising clock edge, while the comparator regenerates, when ngspice's
 trtol was put back to 7 for the co-simulated deck. The bench keeps trtol at 1, which takes
-172 to 179 time points a clock against 116 to 118, and runs through at every corner
+171.5 to 179 time points a clock (CI run of commit c72fcd7) against 116 to 118, and runs through at every corner
 (doc/design_failures.rst).
 
-(3) Both resonators read 0.09 to 0.29% lower inside the loop than the fixture at the same
-codes and supply, most where the supply is low, and the in-loop centre rows are missed. Most
+(3) Both resonators read 0.10 to 0.25% lower inside the loop than the fixture at the same
+codes and supply at tt, ss_cold and ss_hot, and 0.02 and 0.14% lower at ff_hot, most where
+the supply is low, and the in-loop centre rows are missed. Most
 of it is the deck's integration: on the plate schematics at ss_hot a 0.5 ns step instead of
 2 ns read both centres 0.16% higher (-0.112 and -0.142% over 140 clocks). A shorter step does
 not fit the loop bench's CPU budget (doc/design_failures.rst).
